@@ -4,6 +4,7 @@ Punctra phase gap at the switch gates, phase generator through drivers into the 
 * under a lowercase name first
 .model punctra_phasegen_rtl d_cosim simulation="ivlng" sim_args=["punctra_phasegen.vvp"] delay=100p
 .include $ROOT/spice/punctra_phasegen.spice
+.include $ROOT/spice/punctra_wires.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,6 +23,7 @@ xdrv1 p1 phd1 vdd 0 punctra_predrv
 xdrv2 p2 phd2 vdd 0 punctra_predrv
 xdrv3 p3 phd3 vdd 0 punctra_predrv
 xcore a b phd0 phd1 phd2 phd3 vdd 0 punctra_core
+xwires a b phd0 phd1 phd2 phd3 0 punctra_wires
 
 * trim legs to the common mode
 rlega a vcm 20k

@@ -1,4 +1,5 @@
 Punctra switch resistance and capacitor value at 1 MHz
+.include $ROOT/spice/punctra_wires.spice
 .param vcm={vdd/4}
 vdd vdd 0 {vdd}
 
@@ -17,7 +18,7 @@ xdut2 a2 b2 vdd vdd 0 vdd vdd 0 punctra_core
 xdut3 a3 b3 vdd vdd vdd 0 vdd 0 punctra_core
 
 * switch nodes with every switch open, loaded as in the filter: trim legs
-* (code 12) to AC ground, both output followers
+* (code 12) to AC ground, both output followers, the wiring estimate
 vcpa ap 0 dc {vcm} ac 1
 vcpb bp 0 dc {vcm} ac 1
 vleg leg 0 {vcm}
@@ -30,6 +31,7 @@ xoutp ap outp pbias vdd 0 punctra_outbuf
 xoutn bp outn pbias vdd 0 punctra_outbuf
 coutp outp 0 1p
 coutn outn 0 1p
+xwires ap bp vdd vdd vdd vdd 0 punctra_wires
 
 * The plates behind open switches have no DC path of their own. With
 * 1e12 the operating point still fell back to a transient at fast_cold.
@@ -59,13 +61,33 @@ let rswr = real(rsw)
 let rminr = real(rmin)
 let cpf = real(cmean)*1e12
 let cspr = real(cspread)
-let cpa = imag(-i(vcpa))/w*1e15
-let cpb = imag(-i(vcpb))/w*1e15
-let cp = real(max(cpa, cpb))
+let cpa = real(imag(-i(vcpa))/w*1e15)
+let cpb = real(imag(-i(vcpb))/w*1e15)
+let cp = max(cpa, cpb)
 echo "rsw_ohm = $&rswr"
 echo "rsw_min_ohm = $&rminr"
 echo "c_pf = $&cpf"
 echo "c_spread_pct = $&cspr"
 echo "cp_ff = $&cp"
+echo "cp_a_ff = $&cpa"
+echo "cp_b_ff = $&cpb"
+
+* each switch, named by the capacitor that it joins to a or b
+let rswa0 = real(za0)
+let rswa1 = real(za1)
+let rswa2 = real(za2)
+let rswa3 = real(za3)
+let rswb0 = real(zb2)
+let rswb1 = real(zb3)
+let rswb2 = real(zb0)
+let rswb3 = real(zb1)
+echo "rsw_a0_ohm = $&rswa0"
+echo "rsw_a1_ohm = $&rswa1"
+echo "rsw_a2_ohm = $&rswa2"
+echo "rsw_a3_ohm = $&rswa3"
+echo "rsw_b0_ohm = $&rswb0"
+echo "rsw_b1_ohm = $&rswb1"
+echo "rsw_b2_ohm = $&rswb2"
+echo "rsw_b3_ohm = $&rswb3"
 .endc
 .end

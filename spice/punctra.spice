@@ -1,5 +1,6 @@
 * Punctra top level: 4-path switched-RC bandpass filter
 .include punctra_phasegen.spice
+.include punctra_wires.spice
 
 .subckt punctra inp inn outp outn vcm clk4 rst_n trim4 trim3 trim2 trim1 trim0 ibias vdd vss
 
@@ -8,6 +9,7 @@ xrtrim inp inn a b trim4 trim3 trim2 trim1 trim0 vdd vss punctra_rtrim
 xcore a b phd0 phd1 phd2 phd3 vdd vss punctra_core
 xoutp a outp ibias vdd vss punctra_outbuf
 xoutn b outn ibias vdd vss punctra_outbuf
+xwires a b phd0 phd1 phd2 phd3 vss punctra_wires
 
 * phases
 xphasegen clk4 rst_n ph0 ph1 ph2 ph3 vdd vss punctra_phasegen

@@ -63,8 +63,3 @@ format="@name @pinlist @value"}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l25 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {in: route from the phase generator} 10 450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 400 0 0 {name=CW1 value=20f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 150 370 0 1 {name=l27 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 150 430 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {phd: route into the array centre} 160 450 0 0 0.2 0.2 {}

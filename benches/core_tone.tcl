@@ -1,0 +1,79 @@
+# Punctra core alone: gain at f0 from two leg resistances to the switch nodes
+
+source [file join [file dirname [info script]] wholefilter.tcl]
+
+set f0 $::wholefilter::f0
+set amplitude $::wholefilter::amplitude
+set period $::wholefilter::clock_period
+set first_edge $::wholefilter::first_edge
+set reset_release $::wholefilter::reset_release
+
+# Leg resistance of the trim array at its typical code (rtrim at typ, code 14)
+set rleg 20.3e3
+set c 100e-12
+
+set settle 8e-6
+set window 4e-6
+set dir [wholefilter::rundir]
+
+# Capacitors start at the steady state of the tone, without the small sharing
+# term of the core's own Cp
+set start [::punctra::cap_steady_state $amplitude $f0 $f0 [expr {2.0 * $rleg * $c}] $first_edge 0]
+set ic {}
+foreach k {0 1 2 3} value $start {
+    append ic " v(xcore.top$k)=\{vdd/4+$value\}"
+}
+
+set out [file join $dir core.txt]
+set deck "* Punctra core between two leg resistances
+.include [wholefilter::env HEADER]
+.include [wholefilter::env NETLIST]
+.include $::wholefilter::root/build/netlist/punctra_predrv.spice
+.include $::wholefilter::root/spice/punctra_phasegen.spice
+.model punctra_phasegen_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"punctra_phasegen.vvp\"\] delay=100p
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {vdd/4}
+
+* clock and reset through 50 ohm, as from the chip
+vclk clksrc 0 pulse(0 {vdd} [expr {$first_edge - 100e-12}] 200p 200p [expr {$period / 2 - 200e-12}] $period)
+rclk clksrc clk4 50
+vrst rstsrc 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 200e-12}] {vdd})
+rrst rstsrc rst_n 50
+
+* phase generator and drivers, as in the filter
+xgen clk4 rst_n ph0 ph1 ph2 ph3 vdd 0 punctra_phasegen
+xdrv0 ph0 phd0 vdd 0 punctra_predrv
+xdrv1 ph1 phd1 vdd 0 punctra_predrv
+xdrv2 ph2 phd2 vdd 0 punctra_predrv
+xdrv3 ph3 phd3 vdd 0 punctra_predrv
+
+* 100 mVpp differential tone through the two legs
+vinp inp vcm dc 0 sin(0 [expr {$amplitude / 2}] $f0)
+vinn vcm inn dc 0 sin(0 [expr {$amplitude / 2}] $f0)
+rlegp inp a $rleg
+rlegn inn b $rleg
+xcore a b phd0 phd1 phd2 phd3 vdd 0 punctra_core
+.ic$ic
+
+.control
+save v(inp) v(inn) v(a) v(b)
+tran 0.5n [expr {$settle + $window}] 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata $out v(inp) v(inn) v(a) v(b)
+.endc
+.end
+"
+set path [file join $dir core.sp]
+wholefilter::write_file $path $deck
+file delete $out
+wholefilter::ngspice $path
+if {![file exists $out]} {
+    error "[file tail $out] was not written"
+}
+
+set data [::punctra::read_columns $out]
+set gain [wholefilter::gain_db $data v(a) v(b) $f0 $settle [wholefilter::periods $f0 $window]]
+puts [format "gain_f0_db = %.4f" $gain]
+puts [format "cpu_s = %.1f" $::wholefilter::cpu]
