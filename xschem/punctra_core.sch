@@ -6,7 +6,6 @@ S {}
 E {}
 T {Switch bank: phase k puts Ck on a and C(k+2) on b} 0 -560 0 0 0.4 0.4 {}
 T {Final phase drivers} 1000 -560 0 0 0.4 0.4 {}
-T {Estimated wire loads until the core is drawn} 0 720 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -500 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -300 -470 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} -300 -440 0 0 {name=p3 lab=phd0}
@@ -404,53 +403,3 @@ C {devices/lab_pin.sym} 1520 20 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 50 0 0 {name=l95 sig_type=std_logic lab=phd3}
 C {devices/lab_pin.sym} 1520 50 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {weak pull-up closes the switch late} 1590 30 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 800 0 0 {name=CW0 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l97 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {a: runs to RTRIM and OUTBUF} 10 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 800 0 0 {name=CW1 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 150 770 0 1 {name=l99 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 150 830 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {b: runs to RTRIM and OUTBUF} 160 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 800 0 0 {name=CW2 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 300 770 0 1 {name=l101 sig_type=std_logic lab=ph0}
-C {devices/lab_pin.sym} 300 830 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {ph0: gate line across the array} 310 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 800 0 0 {name=CW3 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 450 770 0 1 {name=l103 sig_type=std_logic lab=ph1}
-C {devices/lab_pin.sym} 450 830 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {ph1: gate line across the array} 460 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 800 0 0 {name=CW4 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 600 770 0 1 {name=l105 sig_type=std_logic lab=ph2}
-C {devices/lab_pin.sym} 600 830 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {ph2: gate line across the array} 610 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 800 0 0 {name=CW5 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 750 770 0 1 {name=l107 sig_type=std_logic lab=ph3}
-C {devices/lab_pin.sym} 750 830 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {ph3: gate line across the array} 760 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 800 0 0 {name=CW6 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 900 770 0 1 {name=l109 sig_type=std_logic lab=top0}
-C {devices/lab_pin.sym} 900 830 0 1 {name=l110 sig_type=std_logic lab=vss}
-T {top0: plate routing to four quadrants} 910 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1050 800 0 0 {name=CW7 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 1050 770 0 1 {name=l111 sig_type=std_logic lab=top1}
-C {devices/lab_pin.sym} 1050 830 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {top1: plate routing to four quadrants} 1060 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 800 0 0 {name=CW8 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 1200 770 0 1 {name=l113 sig_type=std_logic lab=top2}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {top2: plate routing to four quadrants} 1210 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1350 800 0 0 {name=CW9 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 1350 770 0 1 {name=l115 sig_type=std_logic lab=top3}
-C {devices/lab_pin.sym} 1350 830 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {top3: plate routing to four quadrants} 1360 850 0 0 0.2 0.2 {}
