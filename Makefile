@@ -9,9 +9,9 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl test tcltest signoff clean trim-transistors crossings
+.PHONY: all netlists rtl layout layout-png test tcltest signoff clean trim-transistors crossings
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,22 @@ rtl: $(BUILD)/rtl/punctra_phasegen.vvp
 $(BUILD)/rtl/punctra_phasegen.vvp: rtl/punctra_phasegen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The core layout takes about a second, so it is drawn again on every call.
+# Magic exits with 0 even when the script stops on a Tcl error, so the old GDS
+# is removed first and the recipe checks that a new one was written.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p $(BUILD)/layout
+	@rm -f $(BUILD)/layout/punctra_core.gds
+	magic -rcfile $(MAGICRC) -dnull -noconsole layout/punctra_core.tcl </dev/null >$(BUILD)/layout/punctra_core.log 2>&1
+	@test -s $(BUILD)/layout/punctra_core.gds || { cat $(BUILD)/layout/punctra_core.log; echo "no layout of punctra_core"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r layout/punctra_core_png.py -rd gds=$(BUILD)/layout/punctra_core.gds \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/punctra_core_layout.png
+	@test -s doc/punctra_core_layout.png
 
 tcltest:
 	tclsh tests/tcl/all.tcl
