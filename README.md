@@ -17,7 +17,7 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From the `signoff run signoff/punctra.toml` inside `.ci/run` on a clean clone, 2026-12-22, on the schematics (transistors, with estimated wire loads), worst over the corners typ, slow_cold, slow_hot and fast_cold. No block is drawn yet.
+From the `signoff run signoff/punctra.toml` inside `.ci/run` on a clean clone, 2026-12-22, on the schematics (transistors, with estimated wire loads), worst over the corners typ, slow_cold, slow_hot and fast_cold. The core was drawn after that run, and the whole filter still runs on the schematics.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -55,17 +55,20 @@ This runs the tests, the Tcl tests of the measurement code and then `signoff run
 | Icarus Verilog 13 | the phase generator |
 | xschem | netlists of the leaf cells, in batch mode |
 | Tcl 8.6 with tcltest | benches, measurement code and its tests |
-| IHP SG13G2 kit under $PDK_ROOT | models of sg13_lv devices, rppd and cap_cmim |
+| IHP SG13G2 kit under $PDK_ROOT | models of sg13_lv devices, rppd and cap_cmim, device generators and DRC decks |
+| Magic 8.3 | the core layout, from the kit's device generators |
+| KLayout 0.30 | the picture of the core layout |
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: punctra_rtrim, punctra_core, punctra_predrv, punctra_cmbuf, punctra_outbuf |
+| layout/ | the Magic script that draws punctra_core (`make layout`) and the script of its picture (`make layout-png`) |
 | spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
 | rtl/ | the phase generator |
 | benches/ | ngspice decks and the whole-filter benches in Tcl |
 | tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit |
-| tests/ | Tcl tests, the planted fault and the crossing configuration |
+| tests/ | Tcl tests, the planted faults and the crossing configuration |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design notes, the design review, run times and records |
+| doc/ | design notes, the design review, run times, records and the picture of the core layout |
