@@ -9,8 +9,8 @@ set first_edge $::wholefilter::first_edge
 set reset_release $::wholefilter::reset_release
 
 # Leg resistance of the trim array at its typical code (rtrim at typ, code 14)
-set rleg 20.3e3
-set c 100e-12
+set rleg 35.2e3
+set c 60e-12
 
 set settle 8e-6
 set window 4e-6

@@ -48,9 +48,9 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
 load punctra_core
 
 # Array and channel geometry in um: x runs east from the port edge, y = 0 is the channel's centre line
-set pitch 67.0
-set half 32.85
-set column0 72.85
+set pitch 52.5
+set half 25.6
+set column0 65.6
 set channel 12.0
 set east [expr {$column0 + 7 * $pitch + $half}]
 
@@ -75,7 +75,7 @@ proc plate_of {row column} {
 }
 
 # Plate track of net k sits at this offset from its unit row's centre
-proc track_offset {net} { expr {($net - 1.5) * 16.0} }
+proc track_offset {net} { expr {($net - 1.5) * 12.0} }
 
 # Switch slices, dummies and drivers
 set slice0 12.0
@@ -91,7 +91,7 @@ proc phd_y {k} { expr {-6.2 - 0.8 * $k} }
 set vdd_y -9.4
 
 # Device cells
-set unit [generate cap_cmim w 64.5 l 64.5 lmax 75 wmax 75]
+set unit [generate cap_cmim w 50 l 50 lmax 75 wmax 75]
 # Gate contacts at both ends: with one end open the generator's guard ring comes
 # too close to the gate ends for the pSD rules of the kit's full deck.
 set switch [generate sg13_lv_nmos w 2 l 0.13 nf 8 guard 1 conn_gates 1 topc 1 botc 1]

@@ -79,266 +79,266 @@ C {devices/lab_pin.sym} 480 50 0 0 {name=l31 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {same as MSA, drain strips face b} 590 30 0 0 0.25 0.25 {}
 T {Capacitors: 16 units each, placed in the 8 x 8 common-centroid array} 0 240 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0_0 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C0_0 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l1000 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l1001 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C0_1 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=C0_1 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 150 270 0 1 {name=l1002 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 150 330 0 1 {name=l1003 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C0_2 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C0_2 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l1004 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l1005 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 300 0 0 {name=C0_3 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 450 300 0 0 {name=C0_3 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 450 270 0 1 {name=l1006 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 450 330 0 1 {name=l1007 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C0_4 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C0_4 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l1008 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l1009 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 300 0 0 {name=C0_5 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 750 300 0 0 {name=C0_5 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 750 270 0 1 {name=l1010 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 750 330 0 1 {name=l1011 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C0_6 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C0_6 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l1012 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l1013 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 300 0 0 {name=C0_7 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1050 300 0 0 {name=C0_7 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1050 270 0 1 {name=l1014 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1050 330 0 1 {name=l1015 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C0_8 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C0_8 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l1016 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l1017 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=C0_9 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1350 300 0 0 {name=C0_9 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1350 270 0 1 {name=l1018 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1350 330 0 1 {name=l1019 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C0_10 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=C0_10 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1500 270 0 1 {name=l1020 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1500 330 0 1 {name=l1021 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=C0_11 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1650 300 0 0 {name=C0_11 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1650 270 0 1 {name=l1022 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1650 330 0 1 {name=l1023 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C0_12 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C0_12 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 270 0 1 {name=l1024 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1800 330 0 1 {name=l1025 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1950 300 0 0 {name=C0_13 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1950 300 0 0 {name=C0_13 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1950 270 0 1 {name=l1026 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1950 330 0 1 {name=l1027 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=C0_14 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 300 0 0 {name=C0_14 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2100 270 0 1 {name=l1028 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 2100 330 0 1 {name=l1029 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 300 0 0 {name=C0_15 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2250 300 0 0 {name=C0_15 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2250 270 0 1 {name=l1030 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 2250 330 0 1 {name=l1031 sig_type=std_logic lab=vss}
-T {C0: 16 x 6.25 pF, 64.5 um units under the 5625 um2 limit of one MIM device, 100 pF} 2450 280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1_0 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+T {C0: 16 x 3.76 pF units of 50 um, 60 pF, so the 64 units stay under the recommended MIM area of a chip} 2450 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=C1_0 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l1032 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l1033 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=C1_1 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 150 400 0 0 {name=C1_1 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 150 370 0 1 {name=l1034 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 150 430 0 1 {name=l1035 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1_2 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1_2 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l1036 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 300 430 0 1 {name=l1037 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=C1_3 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 450 400 0 0 {name=C1_3 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 450 370 0 1 {name=l1038 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 450 430 0 1 {name=l1039 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C1_4 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C1_4 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l1040 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l1041 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=C1_5 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 750 400 0 0 {name=C1_5 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 750 370 0 1 {name=l1042 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 750 430 0 1 {name=l1043 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C1_6 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 900 400 0 0 {name=C1_6 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 370 0 1 {name=l1044 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 900 430 0 1 {name=l1045 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 400 0 0 {name=C1_7 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1050 400 0 0 {name=C1_7 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1050 370 0 1 {name=l1046 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1050 430 0 1 {name=l1047 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1_8 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1_8 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l1048 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l1049 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=C1_9 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1350 400 0 0 {name=C1_9 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1350 370 0 1 {name=l1050 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1350 430 0 1 {name=l1051 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=C1_10 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=C1_10 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1500 370 0 1 {name=l1052 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1500 430 0 1 {name=l1053 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 400 0 0 {name=C1_11 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1650 400 0 0 {name=C1_11 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1650 370 0 1 {name=l1054 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1650 430 0 1 {name=l1055 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=C1_12 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1800 400 0 0 {name=C1_12 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 370 0 1 {name=l1056 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1800 430 0 1 {name=l1057 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1950 400 0 0 {name=C1_13 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1950 400 0 0 {name=C1_13 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1950 370 0 1 {name=l1058 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1950 430 0 1 {name=l1059 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=C1_14 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=C1_14 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2100 370 0 1 {name=l1060 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 2100 430 0 1 {name=l1061 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 400 0 0 {name=C1_15 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2250 400 0 0 {name=C1_15 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2250 370 0 1 {name=l1062 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 2250 430 0 1 {name=l1063 sig_type=std_logic lab=vss}
-T {C1: 16 x 6.25 pF, 64.5 um units under the 5625 um2 limit of one MIM device, 100 pF} 2450 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C2_0 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+T {C1: 16 x 3.76 pF units of 50 um, 60 pF, so the 64 units stay under the recommended MIM area of a chip} 2450 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C2_0 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 470 0 1 {name=l1064 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 0 530 0 1 {name=l1065 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=C2_1 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 150 500 0 0 {name=C2_1 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 150 470 0 1 {name=l1066 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 150 530 0 1 {name=l1067 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C2_2 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C2_2 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 470 0 1 {name=l1068 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 300 530 0 1 {name=l1069 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C2_3 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 450 500 0 0 {name=C2_3 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 450 470 0 1 {name=l1070 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 450 530 0 1 {name=l1071 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C2_4 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 600 500 0 0 {name=C2_4 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 470 0 1 {name=l1072 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l1073 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=C2_5 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 750 500 0 0 {name=C2_5 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 750 470 0 1 {name=l1074 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 750 530 0 1 {name=l1075 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C2_6 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 900 500 0 0 {name=C2_6 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 470 0 1 {name=l1076 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 900 530 0 1 {name=l1077 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C2_7 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C2_7 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1050 470 0 1 {name=l1078 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1050 530 0 1 {name=l1079 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C2_8 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C2_8 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 470 0 1 {name=l1080 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1200 530 0 1 {name=l1081 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 500 0 0 {name=C2_9 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1350 500 0 0 {name=C2_9 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1350 470 0 1 {name=l1082 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1350 530 0 1 {name=l1083 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C2_10 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=C2_10 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l1084 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1500 530 0 1 {name=l1085 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 500 0 0 {name=C2_11 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1650 500 0 0 {name=C2_11 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1650 470 0 1 {name=l1086 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1650 530 0 1 {name=l1087 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=C2_12 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1800 500 0 0 {name=C2_12 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 470 0 1 {name=l1088 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1800 530 0 1 {name=l1089 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1950 500 0 0 {name=C2_13 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1950 500 0 0 {name=C2_13 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1950 470 0 1 {name=l1090 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1950 530 0 1 {name=l1091 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 500 0 0 {name=C2_14 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 500 0 0 {name=C2_14 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2100 470 0 1 {name=l1092 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 2100 530 0 1 {name=l1093 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 500 0 0 {name=C2_15 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2250 500 0 0 {name=C2_15 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2250 470 0 1 {name=l1094 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 2250 530 0 1 {name=l1095 sig_type=std_logic lab=vss}
-T {C2: 16 x 6.25 pF, 64.5 um units under the 5625 um2 limit of one MIM device, 100 pF} 2450 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3_0 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+T {C2: 16 x 3.76 pF units of 50 um, 60 pF, so the 64 units stay under the recommended MIM area of a chip} 2450 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C3_0 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l1096 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l1097 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=C3_1 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 150 600 0 0 {name=C3_1 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 150 570 0 1 {name=l1098 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 150 630 0 1 {name=l1099 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C3_2 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=C3_2 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 300 570 0 1 {name=l1100 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 300 630 0 1 {name=l1101 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 450 600 0 0 {name=C3_3 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 450 600 0 0 {name=C3_3 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 450 570 0 1 {name=l1102 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 450 630 0 1 {name=l1103 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C3_4 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=C3_4 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l1104 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l1105 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 600 0 0 {name=C3_5 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 750 600 0 0 {name=C3_5 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 750 570 0 1 {name=l1106 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 750 630 0 1 {name=l1107 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C3_6 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=C3_6 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l1108 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l1109 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1050 600 0 0 {name=C3_7 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1050 600 0 0 {name=C3_7 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1050 570 0 1 {name=l1110 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1050 630 0 1 {name=l1111 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C3_8 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C3_8 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l1112 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l1113 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 600 0 0 {name=C3_9 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1350 600 0 0 {name=C3_9 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1350 570 0 1 {name=l1114 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1350 630 0 1 {name=l1115 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C3_10 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=C3_10 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1500 570 0 1 {name=l1116 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l1117 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 600 0 0 {name=C3_11 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1650 600 0 0 {name=C3_11 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1650 570 0 1 {name=l1118 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1650 630 0 1 {name=l1119 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C3_12 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C3_12 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1800 570 0 1 {name=l1120 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1800 630 0 1 {name=l1121 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1950 600 0 0 {name=C3_13 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1950 600 0 0 {name=C3_13 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1950 570 0 1 {name=l1122 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1950 630 0 1 {name=l1123 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C3_14 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C3_14 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2100 570 0 1 {name=l1124 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 2100 630 0 1 {name=l1125 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2250 600 0 0 {name=C3_15 model=cap_cmim w=64.5u l=64.5u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2250 600 0 0 {name=C3_15 model=cap_cmim w=50u l=50u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 2250 570 0 1 {name=l1126 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 2250 630 0 1 {name=l1127 sig_type=std_logic lab=vss}
-T {C3: 16 x 6.25 pF, 64.5 um units under the 5625 um2 limit of one MIM device, 100 pF} 2450 580 0 0 0.25 0.25 {}
+T {C3: 16 x 3.76 pF units of 50 um, 60 pF, so the 64 units stay under the recommended MIM area of a chip} 2450 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MNF0 l=0.13u w=4u ng=2 model=sg13_lv_nmos spiceprefix=X
 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"}
