@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl test tcltest signoff clean trim-transistors crossings
+.PHONY: all netlists rtl test tcltest signoff clean trim-transistors crossings powerup
 
 all: netlists rtl
 
@@ -52,3 +52,9 @@ crossings: all
 	signoff sim tests/cases/crossings.toml rtrim switch_rsw phase_gap cmbuf_loop outbuf \
 	  --corner fast_hot_low,slow_cold_high,ss_low_passives,ff_high_passives --samples 0 \
 	  --out $(BUILD)/signoff/crossings
+
+# Power-up at slow_cold, outside CI: supply ramp with the capacitors
+# discharged, reset released after the ramp. Recorded in doc/records.md.
+powerup: all
+	signoff sim signoff/punctra.toml powerup --corner slow_cold --samples 0 \
+	  --out $(BUILD)/signoff/powerup
