@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Skew between the routed phase outputs (150 ps of ph0 falling after ph1 rising) turns the 100 ps gap into a 50 ps overlap, about a 2.4% image at 20 kHz offset. d_cosim switches every output at the same instant, so no bench sees it.
      - serious
      - The routed flow must report the rise and fall arrivals of ph[3:0] at slow and fast and fail when the skew exceeds a quarter of the smallest driver gap. The model adds the routed delays to its phase skew.
-     - Waits for ``logic_flow`` and ``model``. The drivers' own gap is at least 228 ps (phase_gap at fast_cold, same CI run).
+     - Waits for ``logic_flow`` and ``model``. The drivers' own gap is at least 228 ps (phase_gap at fast_cold, same CI run), and at least 214.5 ps over five mismatch samples at fast_cold (``signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5``, 2026-12-23).
    * - R2-2
      - The production trim never ran on transistors, so an error in its target would pass bandwidth_trimmed, which trims and measures the same model.
      - serious

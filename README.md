@@ -32,7 +32,7 @@ From the `signoff run signoff/punctra.toml` inside `.ci/run` on a clean clone, 2
 | Break-before-make gap at the switch gates | ≥ 100 ps | 228 ps | fast_cold |
 | Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold |
 
-The trim codes chosen at 27 C and 1.2 V are 5, 14 and 27 at slow, typical and fast. The production trim run on the transistors at typical (`make trim-transistors`, recorded in doc/records.md) chose code 15 and measured a bandwidth of 78.35 kHz. The rows of the real-number model and of the phase generator's flow are open, with every other open item, in signoff/pending.
+The trim codes chosen at 27 C and 1.2 V are 5, 14 and 27 at slow, typical and fast. The production trim run on the transistors at typical (`make trim-transistors`, recorded in doc/records.md) chose code 15 and measured a bandwidth of 78.35 kHz. The power-up run at slow_cold (`make powerup`, also recorded there) starts the filter from a supply ramp with its capacitors discharged. The rows of the real-number model and of the phase generator's flow are open, with every other open item, in signoff/pending.
 
 ## Getting started
 
@@ -65,7 +65,7 @@ This runs the tests, the Tcl tests of the measurement code and then `signoff run
 | spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
 | rtl/ | the phase generator |
 | benches/ | ngspice decks and the whole-filter benches in Tcl |
-| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit |
+| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, settling times |
 | tests/ | Tcl tests, the planted fault and the crossing configuration |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design notes, the design review, run times and records |

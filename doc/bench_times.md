@@ -13,5 +13,6 @@ CPU seconds of one run of each bench on this machine, one thread for each ngspic
 | cmbuf_loop | AC sweep with two loads | 1.4 |
 | outbuf | one operating point and one AC point | 1.3 |
 | trim_transistors | 16 whole-filter tone runs at typ (outside CI) | 712 |
+| powerup | the two block runs for the trim, one whole-filter run of 60 us from a supply ramp at slow_cold (outside CI, 2026-12-23) | 274 |
 
 A whole CI run has about 4 corners and 5 mismatch samples of filter_tone, one response run and the small benches, about 22 CPU minutes. That `.ci/run` took 427 s of wall time on 8 cores, build and Tcl tests included. `.ci/run` prints the wall time of every CI run.

@@ -45,3 +45,5 @@ Failures met while building the first cut, with their cause and fix. Figures nam
 **Positive feedback in the loop bench.** A loop with its inputs swapped starts at −180 degrees. The margin code shifts such a loop by −360 degrees, so its margin comes out negative, and a loop that never crosses 0 dB prints no margin, so the row fails as unmeasured.
 
 **Phase gap of 0 ps from a stuck gate.** The known-answer test of the phase-gap measures holds one gate low and found that the deck printed gap_min_ps = 0 instead of failing: a crossing that ngspice could not measure was simply missing from the arithmetic. Every crossing now starts at −1, a crossing still at −1 afterwards counts as missing, and a run with a missing crossing prints no gap, so its row fails. Note that `<` in a control-block expression is a redirection in ngspice, so the comparisons are written with `lt`.
+
+**Turn-on level under mismatch.** The phase_gap bench finds the switch turn-on level on its own reference transistor, which takes its own mismatch draw. In the five samples at fast_cold (`signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5`, 2026-12-23) that level moved by 9 mV, which moves a gap by about 3 ps because the gates slew at about 3.6 mV/ps rising and 16 mV/ps falling (10 to 90%). The gaps themselves moved by up to 14 ps with the drivers' mismatch.
