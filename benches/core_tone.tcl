@@ -12,12 +12,13 @@ set reset_release $::wholefilter::reset_release
 set rleg 35.2e3
 set c 60e-12
 
-set settle 8e-6
+# The start leaves out the sharing term of the core's own Cp (s near 0.05),
+# so the run settles four time constants instead of two
+set settle 16e-6
 set window 4e-6
 set dir [wholefilter::rundir]
 
-# Capacitors start at the steady state of the tone, without the small sharing
-# term of the core's own Cp
+# Capacitors start at the steady state of the tone
 set start [::punctra::cap_steady_state $amplitude $f0 $f0 [expr {2.0 * $rleg * $c}] $first_edge 0]
 set ic {}
 foreach k {0 1 2 3} value $start {
