@@ -68,3 +68,29 @@ proc ::punctra::det3 {m} {
     lassign $m a b c d e f g h i
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
+
+# Width and centre from the ratios LOWER and UPPER (dB) of the tones at
+# f0 - OFFSET and f0 + OFFSET against the tone at f0. In the closed form
+# G0/(1 + s + j(s + x)) the inverse power ratios are L = 1 + (a^2 -+ 2sa)/((1+s)^2 + s^2)
+# with a = 2 pi OFFSET RC, so their mean sets the width and their difference the
+# downward shift s/(2 pi RC). The same holds for any single pole off f0.
+proc ::punctra::ratio_bandwidth {offset lower upper} {
+    require_positive OFFSET $offset
+    require_number LOWER $lower
+    require_number UPPER $upper
+
+    set lowerInverse [expr {10.0 ** (-$lower / 10.0)}]
+    set upperInverse [expr {10.0 ** (-$upper / 10.0)}]
+    set mean [expr {0.5 * ($upperInverse + $lowerInverse) - 1.0}]
+    set difference [expr {0.25 * ($upperInverse - $lowerInverse)}]
+    if {$mean <= 0} {
+        error "ratios of $lower dB and $upper dB describe no peak at f0"
+    }
+    set core [expr {$mean - $difference * $difference}]
+    if {$core <= 0} {
+        error "ratios of $lower dB and $upper dB fit no single-pole response"
+    }
+    return [dict create \
+        bandwidth [expr {2.0 * $offset * sqrt($core) / $mean}] \
+        shift [expr {-$offset * $difference / $mean}]]
+}
