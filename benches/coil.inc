@@ -1,12 +1,14 @@
 * Receive coil: two halves with series resistance and capacitance to ground,
-* centre tap on vcm. a1, a2 are differential peak amplitudes of two tones.
-.subckt punctra_coil p n ct a1=0 f1=4meg ph1=0 a2=0 f2=4meg ph2=0 rcoil=30 ccoil=10p
+* centre tap on vcm. a1, a2, a3 are differential peak amplitudes of three tones.
+.subckt punctra_coil p n ct a1=0 f1=4meg ph1=0 a2=0 f2=4meg ph2=0 a3=0 f3=4meg ph3=0 rcoil=30 ccoil=10p
 vp1 xp1 ct dc 0 sin(0 {a1/2} {f1} 0 0 {ph1})
 vp2 xp2 xp1 dc 0 sin(0 {a2/2} {f2} 0 0 {ph2})
-rp xp2 p {rcoil/2}
+vp3 xp3 xp2 dc 0 sin(0 {a3/2} {f3} 0 0 {ph3})
+rp xp3 p {rcoil/2}
 cp p 0 {ccoil}
 vn1 ct xn1 dc 0 sin(0 {a1/2} {f1} 0 0 {ph1})
 vn2 xn1 xn2 dc 0 sin(0 {a2/2} {f2} 0 0 {ph2})
-rn xn2 n {rcoil/2}
+vn3 xn2 xn3 dc 0 sin(0 {a3/2} {f3} 0 0 {ph3})
+rn xn3 n {rcoil/2}
 cn n 0 {ccoil}
 .ends

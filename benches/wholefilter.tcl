@@ -6,9 +6,9 @@ package require punctra
 
 namespace eval ::wholefilter {
     variable root $::root
+    # Centre of the specified rows, and of any deck that names none
     variable f0 4e6
     variable amplitude 0.05
-    variable clock_period [expr {1.0 / (4.0 * 4e6)}]
 
     # First rising clk4 edge after reset release: ph0 starts here
     variable first_edge 5e-9
@@ -189,9 +189,15 @@ proc ::wholefilter::loop_r {parameters code} {
     return [::punctra::loop_resistance $rleg [dict get $parameters rsw]]
 }
 
-proc ::wholefilter::sharing {parameters r} {
-    variable f0
-    return [::punctra::sharing $r [dict get $parameters cp] $f0]
+proc ::wholefilter::centre {f0} {
+    if {$f0 eq ""} {
+        return $::wholefilter::f0
+    }
+    return [::punctra::require_positive F0 $f0]
+}
+
+proc ::wholefilter::sharing {parameters r {f0 ""}} {
+    return [::punctra::sharing $r [dict get $parameters cp] [centre $f0]]
 }
 
 # Production trim on the closed form with block parameters at 27 C, 1.2 V
@@ -215,23 +221,26 @@ proc ::wholefilter::trim {parameters} {
     return $result
 }
 
-proc ::wholefilter::bandwidth {parameters code} {
+proc ::wholefilter::bandwidth {parameters code {f0 ""}} {
     set r [loop_r $parameters $code]
-    return [::punctra::bandwidth $r [dict get $parameters c] [sharing $parameters $r]]
+    return [::punctra::bandwidth $r [dict get $parameters c] [sharing $parameters $r $f0]]
 }
 
-# Whole-filter transient deck with one or two tones; returns the deck and the
-# wrdata file it writes
-proc ::wholefilter::tone_deck {name parameters code tones settle window} {
+# Whole-filter transient deck with up to three tones and clk4 at four times F0 (4 MHz
+# unless given); returns the deck and the wrdata file it writes
+proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}} {
     variable root
-    variable f0
-    variable clock_period
     variable first_edge
     variable reset_release
+    set f0 [centre $f0]
+    set clock_period [expr {1.0 / (4.0 * $f0)}]
     set dir [rundir]
     set r [loop_r $parameters $code]
     set tau [expr {$r * [dict get $parameters c]}]
-    set share [sharing $parameters $r]
+    set share [sharing $parameters $r $f0]
+    if {[llength $tones] == 0 || [llength $tones] % 3 != 0 || [llength $tones] > 9} {
+        error "$name: the coil takes one to three tones of amplitude, frequency and phase, got \"$tones\""
+    }
 
     # capacitor start from the computed steady state of every tone
     set start {0 0 0 0}
