@@ -32,6 +32,13 @@ From the `signoff run signoff/punctra.toml` inside `.ci/run` on a clean clone, 2
 | Break-before-make gap at the switch gates | ≥ 100 ps | 228 ps | fast_cold |
 | Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold |
 
+The tuning rows hold the code trimmed at 4 MHz at f0 = 1 MHz and 5 MHz. They have not been through a clean-clone CI run yet. The figures below are from `signoff sim signoff/punctra.toml tuning --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3` on 2026-12-23, on the schematics, worst over the same corners. The design notes (Tuning range) explain what moves with f0.
+
+| Figure | Limit | Worst at 1 MHz | Worst at 5 MHz |
+|---|---|---|---|
+| Gain at f0 at the outputs | ≥ −3.5 dB | −2.02 dB (slow_cold) | −2.33 dB (fast_cold) |
+| Bandwidth from the ratios at f0 ± 40 kHz | 72 to 88 kHz | 75.9 kHz (slow_hot) | 77.5 kHz (slow_hot) |
+
 The trim codes chosen at 27 C and 1.2 V are 5, 14 and 27 at slow, typical and fast. The production trim run on the transistors at typical (`make trim-transistors`, recorded in doc/records.md) chose code 15 and measured a bandwidth of 78.35 kHz. The rows of the real-number model and of the phase generator's flow are open, with every other open item, in signoff/pending.
 
 ## Getting started
@@ -65,7 +72,7 @@ This runs the tests, the Tcl tests of the measurement code and then `signoff run
 | spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
 | rtl/ | the phase generator |
 | benches/ | ngspice decks and the whole-filter benches in Tcl |
-| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit |
+| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios |
 | tests/ | Tcl tests, the planted fault and the crossing configuration |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design notes, the design review, run times and records |

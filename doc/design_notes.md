@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, with their cause and fix. Figures name the run that showed them.
+Failures met while building the first cut, with their cause and fix, and the filter over its tuning range. Figures name the run that showed them.
 
 ## Circuits
 
@@ -13,6 +13,31 @@ Failures met while building the first cut, with their cause and fix. Figures nam
 **Wire loads printed with m=1.** The xschem capacitor symbol writes `m=@m`. The wire estimates now override `format` so that their lines carry no multiplier.
 
 **Switch-node glitches.** Each switch gate's falling edge kicks a and b by up to 90 mV during the non-overlap gap, when the node is held only by the leg resistor. The kick is common mode and at 16 MHz, so the differential output does not see it, but it shows on single-ended probes.
+
+## Tuning range
+
+The centre follows clk4, so the code trimmed at 4 MHz must also hold from f0 = 1 MHz (clk4 at 4 MHz) to 5 MHz (clk4 at 20 MHz). The tuning bench finds the code exactly as filter_tone does and then runs the transistor filter at the corner's own supply and temperature, once at each end of the range. Each run carries three tones of 33 mVpp at f0 − 40 kHz, f0 and f0 + 40 kHz, so their sum stays within the specified 100 mVpp, and all three are read in one 25 us window. The bench prints the gain at f0 at the outputs, the ratios of the two side tones against f0, and the bandwidth and centre found from those ratios.
+
+**Bandwidth from the two ratios.** In the closed form G0/(1 + s + j(s + x)), the inverse power ratio of the tone at f0 ± Δ is 1 + (a² ± 2sa)/((1 + s)² + s²) with a = 2πΔRC. Half their sum less one gives M = a²/((1 + s)² + s²), and a quarter of their difference gives D = sa/((1 + s)² + s²). The bandwidth is then 2Δ·√(M − D²)/M and the centre lies at f0 − Δ·D/M. These hold for any single-pole response with its centre off f0, whatever moved it. The D term corrects the width by only about s²/2, so the width follows the mean of the two ratios. The upper ratio alone would mislead here. At typical it reads −2.98 dB at 1 MHz and −3.10 dB at 5 MHz, which the closed form without Cp takes for 80.6 kHz and 78.4 kHz, while the band in fact widens from 78.1 to 80.4 kHz.
+
+The figures below are from `signoff sim signoff/punctra.toml tuning --corner typ,slow_cold,slow_hot,fast_cold --samples 0 --out build/signoff/tuning_all -j 3` on 2026-12-23, on the schematics. The closed form uses the block parameters at the same corner and the code in use.
+
+| Corner | Code | Gain at 1 MHz | Bandwidth at 1 MHz (closed form) | Gain at 5 MHz | Bandwidth at 5 MHz (closed form) |
+|---|---|---|---|---|---|
+| typ | 14 | −1.99 dB | 78.13 kHz (78.44) | −2.28 dB | 80.37 kHz (81.13) |
+| slow_cold | 5 | −2.02 dB | 77.24 kHz (77.72) | −2.22 dB | 78.79 kHz (80.19) |
+| slow_hot | 5 | −2.00 dB | 75.92 kHz (76.37) | −2.25 dB | 77.50 kHz (78.83) |
+| fast_cold | 27 | −2.00 dB | 77.52 kHz (77.70) | −2.33 dB | 80.24 kHz (80.69) |
+
+Every row holds at both ends of the range. Three things move with f0.
+
+**Charge sharing grows with f0.** The share s = 2·R·Cp·f0 goes from 0.008 to 0.010 at 1 MHz up to 0.040 to 0.049 at 5 MHz. The trim target holds the share at 4 MHz, so the band of the closed form is 2.5% narrower at 1 MHz than at 4 MHz (78.44 kHz against the 80.46 kHz that filter_tone expects at typical on the same day) and 0.8% wider at 5 MHz. Sharing also sets the gain. The gain at 5 MHz is 0.20 to 0.33 dB below the gain at 1 MHz, against 0.28 to 0.34 dB from the change of s in the closed form.
+
+**The break-before-make gap narrows the band at high f0.** Each capacitor is off its node for one gap in each of its two phases, so it is connected for 1/2 − 2·t_gap·f0 of the period and the band narrows by about 4·t_gap·f0. The gaps from `signoff sim signoff/punctra.toml phase_gap --corner typ,slow_cold,slow_hot,fast_cold --samples 0` on the same day are 380 ps (typ), 713 ps (slow_cold), 667 ps (slow_hot) and 228 ps (fast_cold), which gives 0.76%, 1.43%, 1.33% and 0.46% at 5 MHz. The transistor band at 5 MHz lies 0.94%, 1.75%, 1.69% and 0.56% below the closed form, between 1.22 and 1.27 times the estimate at every corner. We take the rest to be the switch resistance while the gate is still rising (the gate rise is 290 to 635 ps, 10% to 90%, against a 50 ns phase at 20 MHz).
+
+**At 1 MHz the centre sits above f0.** The centre found from the ratios is 1.12 to 1.22 kHz above f0 at every corner, where the closed form with Cp puts it 0.31 to 0.37 kHz below. The side ratios then differ by 0.25 to 0.28 dB. The closed form is a narrowband approximation, and Δ/f0 is four times larger at 1 MHz than at 4 MHz. The width read from the two ratios is still only 0.2% to 0.6% below the closed form there, because the inversion allows for a centre off f0.
+
+No row misses, so the drivers stay as they are. The narrowest band is 75.9 kHz at 1 MHz and slow_hot, where the drift of the held code with temperature adds to the lost sharing. It meets the 72 to 88 kHz of the rows, but it is 5.1% below 80 kHz. Should the range ever need to hold the 5% of the stretch goal, the lever is Cp rather than the gap, because sharing moves the band by about 0.9% per MHz of f0 (2·R·Cp = 8.7 ns at typical, with R = 40.8 kΩ and Cp = 106 fF), while a smaller gap wins back at most 1.7% at 5 MHz and must stay above 100 ps at fast_cold and above the routed skew of the phase generator.
 
 ## Benches and tools
 
@@ -33,6 +58,10 @@ Failures met while building the first cut, with their cause and fix. Figures nam
 **Operating point of the Cp fixture.** The switch_rsw fixture with every switch open leaves the four plates without a DC path. With rshunt at 1e12 the operating point still fell back to a transient at fast_cold and in every slow_cold mismatch sample, and the whole-filter benches (which now refuse that fallback) failed. rshunt at 1e9 converges at every corner and sample and moves Rsw by less than 0.1 ohm.
 
 **Timestep too small with d_cosim.** A maximum step of 20 ps stopped the phase_gap transient at the first phase handover. Without a maximum step it runs. The whole-filter runs use a 2 ns maximum step without trouble.
+
+**Parallel ngspice inside a command bench.** signoff counts a command bench as one core. Three corners under `-j 3`, each with two tone runs at once, would put six ngspice on three cores. The tuning bench therefore runs its 1 MHz and 5 MHz decks one after the other, which costs about a minute of wall time at each corner.
+
+**A third tone in the coil.** The coil fixture now has three tone sources in each half, and the third stays at 0 V in every one-tone deck. filter_tone and response print the same figures at typ with it as without it, and their waveforms agree within 3 nV (`signoff sim signoff/punctra.toml filter_tone` and `response`, `--corner typ --samples 0`, 2026-12-23).
 
 **Supply in a control block.** `{vdd}` is not a vector inside `.control`. The decks copy it with `.csparam`.
 
