@@ -68,7 +68,7 @@ This runs the tests, the Tcl tests of the measurement code and then `signoff run
 | spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
 | rtl/ | the phase generator |
 | benches/ | ngspice decks and the whole-filter benches in Tcl |
-| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, settling times |
+| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios, settling times |
 | tests/ | Tcl tests, the planted faults and the crossing configuration |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design notes, the design review, run times, records and the picture of the core layout |
