@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 
 set f0 $::wholefilter::f0
 set amplitude $::wholefilter::amplitude
-set period $::wholefilter::clock_period
+set period [expr {1.0 / (4.0 * $f0)}]
 set first_edge $::wholefilter::first_edge
 set reset_release $::wholefilter::reset_release
 

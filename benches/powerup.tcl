@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 
 set f0 $::wholefilter::f0
 set period [expr {1.0 / $f0}]
-set clock_period $::wholefilter::clock_period
+set clock_period [expr {1.0 / (4.0 * $::wholefilter::f0)}]
 
 # Timing of the run. The ramp is 160 clock periods, so ph0 rises on the
 # same clock edge after the release as in the other benches.
