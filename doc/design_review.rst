@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2. The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
+The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2, and a review of the plan for the drawn core added DR-8 to DR-11 (DR-9 and DR-11 concern the model and are listed with it). R3-1 to R3-3 are cases that the corners and mismatch of the first cut did not reach. Drawing the core changed the capacitor (R4-1), and that change was reviewed in the same way, by a reviewer with no part in it, working exact periodic steady-state calculations (R4-2 to R4-7). The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Cp on a and b costs 4·Rleg·Cp·f0 of the signal, about 0.25 dB of gain, 2.5% of bandwidth and a 1.2 kHz downward shift at 100 fF.
      - minor
      - The closed form, the trim target and the steady-state start carry Cp. The trim array's switched bits sit at the input end of each leg, which took Cp from 260 fF to 106 fF (switch_rsw at typ).
-     - switch_rsw prints cp_ff at every corner. The extracted core's Cp against 100 fF waits for the drawn core (``drawn_core``), and the model's Cp for ``model``.
+     - switch_rsw prints Cp of a and b at every corner, on the extracted core since the core was drawn, with its row at 150 fF (DR-10). The model's Cp waits for ``model``.
    * - DR-5
      - A plain binary search lands within a full step: a target 90% of the way from code 28 to 29 returns 28, 1.9% wide.
      - minor
@@ -51,9 +51,69 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Skew between the routed phase outputs (150 ps of ph0 falling after ph1 rising) turns the 100 ps gap into a 50 ps overlap, about a 2.4% image at 20 kHz offset. d_cosim switches every output at the same instant, so no bench sees it.
      - serious
      - The routed flow must report the rise and fall arrivals of ph[3:0] at slow and fast and fail when the skew exceeds a quarter of the smallest driver gap. The model adds the routed delays to its phase skew.
-     - Waits for ``logic_flow`` and ``model``. The drivers' own gap is at least 228 ps (phase_gap at fast_cold, same CI run), and at least 214.5 ps over five mismatch samples at fast_cold (``signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5``, 2026-12-23).
+     - Waits for ``logic_flow`` and ``model``. The drivers' own gap was at least 228 ps on the first cut (phase_gap at fast_cold, same CI run). On the extracted core it is 195.9 ps at fast_cold, and 190.8 ps in the worst of five mismatch samples there (R3-2).
    * - R2-2
      - The production trim never ran on transistors, so an error in its target would pass bandwidth_trimmed, which trims and measures the same model.
      - serious
      - ``make trim-transistors`` runs the same Tcl trim on the transistor filter at typical, fits the response at the chosen code and measures both −3 dB points.
      - Recorded in ``doc/records.md``.
+   * - DR-8
+     - Four capacitor units of 129 um are 16,650 um² each, and rule MIM.g of the kit's deck allows at most 5625 um² in one MIM device, so every unit of the drawn core would fail DRC.
+     - serious
+     - Sixteen units per capacitor in an 8 x 8 common-centroid array, and the schematic lists the same units so that LVS compares unit with unit. The units are 50 um since R4-1.
+     - DRC and LVS of ``signoff run signoff/punctra_core.toml`` (SIGNOFF PASS on 2026-12-23).
+   * - DR-10
+     - Once the core is drawn its schematic loses the 50 fF of estimated wiring on a and b, and the wiring from the core to RTRIM and the followers is in no netlist. Each 10 fF lost makes the benches narrow against silicon.
+     - serious
+     - spice/punctra_wires.spice carries the estimate between the drawn core and the other blocks (50 fF on a and b, 20 fF on each phd line). The top level, the phase_gap bench and the Cp fixture of switch_rsw include it.
+     - Row switch_node_cp (Cp at most 150 fF): 138.9 fF at typ on the extracted core (``signoff sim signoff/punctra.toml switch_rsw --corner typ``, 2026-12-23).
+   * - R3-1
+     - Nothing showed the filter away from 4 MHz, though the code trimmed at 4 MHz must hold from f0 = 1 MHz to 5 MHz, where sharing and the gate edges change.
+     - serious
+     - The tuning bench runs the whole filter at 1 MHz and 5 MHz with the 4 MHz code, three tones in one run, and reads the bandwidth from the mean of the two side ratios (design notes, Tuning range).
+     - Rows gain_f0_1mhz, gain_f0_5mhz (at least −3.5 dB), bandwidth_1mhz and bandwidth_5mhz (72 to 88 kHz) at every corner. Worst on the extracted core: 73.7 kHz at 1 MHz, slow_hot, and −2.75 dB at 5 MHz, fast_cold (``signoff sim signoff/punctra.toml tuning``, 2026-12-23).
+   * - R3-2
+     - The smallest break-before-make gap is at fast_cold, and mismatch of the drivers moves each edge, so a nominal run can hide an overlap.
+     - minor
+     - Five fixed-seed mismatch samples of phase_gap at fast_cold.
+     - Row phase_gap_mismatch (at least 100 ps): 190.8 ps worst on the extracted core (``signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5``, 2026-12-23).
+   * - R3-3
+     - Every bench starts from .ic, so nothing shows that vcm, the outputs and the tone come up from a supply ramp with the capacitors discharged.
+     - minor
+     - ``make powerup`` ramps VDD to 1.08 V in 10 us at slow_cold with the clock running and releases reset after the ramp.
+     - Recorded in ``doc/records.md``. The tone settles within 0.1 dB 19.0 us after the ramp. vcm stays 5.98 mV above VDD/4, outside the 1% band, because of the buffer's static offset (a recorded miss).
+   * - R4-1
+     - The four 100 pF capacitors hold 266,256 um² of MIM, and the kit's deck flags rule MIM.gR, a recommended total of 174,800 um² for a whole chip.
+     - serious
+     - C = 60 pF in sixteen 50 um units, 160,000 um² (92% of the figure for a chip). The legs grow by 1.74 (R0 26.35 kΩ, Ru 638 Ω) to keep the band.
+     - DRC of ``signoff run signoff/punctra_core.toml`` (2026-12-23), and every whole-filter row on the extracted core.
+   * - R4-2
+     - Each 100 fF of Cp now costs 0.48 dB of gain (0.28 dB before). With Cp at its 150 fF row and the follower at its −0.6 dB row the block rows allow −3.24 dB, 0.26 dB from the limit.
+     - minor
+     - The extracted-core runs decide, not the block rows.
+     - Rows gain_f0 and gain_f0_mismatch on the extracted core: −2.62 dB worst at fast_cold (filter_tone, 2026-12-23).
+   * - R4-3
+     - The band moves 5.1% per 100 fF of Cp at a held code, and the trim tones cannot see Cp. An error of 50 fF in the estimate outside the core moves silicon by 2.6%.
+     - minor
+     - Draw and extract the routes from the core to RTRIM and the followers before the model's Cp is frozen, and run model_trim at Cp ± 25 fF until then.
+     - Row switch_node_cp now. The model rows wait for ``model``.
+   * - R4-4
+     - The band depends twice as much on f0: at 1 MHz with the 4 MHz code it is 74 to 76 kHz in the ideal circuit.
+     - minor
+     - The datasheet gives the bandwidth against f0 and says that the trim holds at 4 MHz.
+     - The tuning rows (R3-1). The datasheet waits for ``datasheet``.
+   * - R4-5
+     - An overlap at one phase boundary reaches the 40 dB image limit at 22 ps instead of 30 ps.
+     - minor
+     - Keep the routed-skew limit of R2-1, which rules out overlap.
+     - Waits for ``logic_flow`` and ``model`` (model_image with 10 ps and 20 ps of overlap).
+   * - R4-6
+     - The in-band output noise rises from 5.6 to 7.0 uVrms (kT/C of the smaller C).
+     - minor
+     - The datasheet's noise estimate from .noise uses the new C.
+     - Waits for ``datasheet``.
+   * - R4-7
+     - MIM.gR counts the whole chip, so the macro leaves only 14,800 um² (about 22 pF) of cap_cmim to the rest of the chip.
+     - minor
+     - The datasheet states the macro's MIM area and its share of the figure for a chip.
+     - Waits for ``datasheet``.

@@ -20,7 +20,7 @@ The centre follows clk4, so the code trimmed at 4 MHz must also hold from f0 = 1
 
 **Bandwidth from the two ratios.** In the closed form G0/(1 + s + j(s + x)), the inverse power ratio of the tone at f0 ± Δ is 1 + (a² ± 2sa)/((1 + s)² + s²) with a = 2πΔRC. Half their sum less one gives M = a²/((1 + s)² + s²), and a quarter of their difference gives D = sa/((1 + s)² + s²). The bandwidth is then 2Δ·√(M − D²)/M and the centre lies at f0 − Δ·D/M. These hold for any single-pole response with its centre off f0, whatever moved it. The D term corrects the width by only about s²/2, so the width follows the mean of the two ratios. The upper ratio alone would mislead here. At typical it reads −2.98 dB at 1 MHz and −3.10 dB at 5 MHz, which the closed form without Cp takes for 80.6 kHz and 78.4 kHz, while the band in fact widens from 78.1 to 80.4 kHz.
 
-The figures below are from `signoff sim signoff/punctra.toml tuning --corner typ,slow_cold,slow_hot,fast_cold --samples 0 --out build/signoff/tuning_all -j 3` on 2026-12-23, on the schematics. The closed form uses the block parameters at the same corner and the code in use.
+The first table is from `signoff sim signoff/punctra.toml tuning --corner typ,slow_cold,slow_hot,fast_cold --samples 0 --out build/signoff/tuning_all -j 3` on 2026-12-23, on the first cut (C = 100 pF, every block a schematic). The closed form uses the block parameters at the same corner and the code in use.
 
 | Corner | Code | Gain at 1 MHz | Bandwidth at 1 MHz (closed form) | Gain at 5 MHz | Bandwidth at 5 MHz (closed form) |
 |---|---|---|---|---|---|
@@ -28,6 +28,15 @@ The figures below are from `signoff sim signoff/punctra.toml tuning --corner typ
 | slow_cold | 5 | −2.02 dB | 77.24 kHz (77.72) | −2.22 dB | 78.79 kHz (80.19) |
 | slow_hot | 5 | −2.00 dB | 75.92 kHz (76.37) | −2.25 dB | 77.50 kHz (78.83) |
 | fast_cold | 27 | −2.00 dB | 77.52 kHz (77.70) | −2.33 dB | 80.24 kHz (80.69) |
+
+The second is the drawn core with C = 60 pF (see the next section), from `signoff sim signoff/punctra.toml tuning response --corner typ` and `signoff sim signoff/punctra.toml tuning --corner slow_cold,slow_hot,fast_cold`, both `--samples 0` on 2026-12-23.
+
+| Corner | Code | Gain at 1 MHz | Bandwidth at 1 MHz (closed form) | Gain at 5 MHz | Bandwidth at 5 MHz (closed form) |
+|---|---|---|---|---|---|
+| typ | 14 | −2.08 dB | 74.37 kHz (75.36) | −2.69 dB | 78.79 kHz (81.16) |
+| slow_cold | 4 | −2.09 dB | 75.20 kHz (76.33) | −2.57 dB | 78.78 kHz (81.65) |
+| slow_hot | 4 | −2.08 dB | 73.68 kHz (74.76) | −2.61 dB | 77.29 kHz (80.08) |
+| fast_cold | 26 | −2.08 dB | 75.30 kHz (76.05) | −2.75 dB | 80.24 kHz (82.47) |
 
 Every row holds at both ends of the range. Three things move with f0.
 
@@ -37,7 +46,27 @@ Every row holds at both ends of the range. Three things move with f0.
 
 **At 1 MHz the centre sits above f0.** The centre found from the ratios is 1.12 to 1.22 kHz above f0 at every corner, where the closed form with Cp puts it 0.31 to 0.37 kHz below. The side ratios then differ by 0.25 to 0.28 dB. The closed form is a narrowband approximation, and Δ/f0 is four times larger at 1 MHz than at 4 MHz. The width read from the two ratios is still only 0.2% to 0.6% below the closed form there, because the inversion allows for a centre off f0.
 
-No row misses, so the drivers stay as they are. The narrowest band is 75.9 kHz at 1 MHz and slow_hot, where the drift of the held code with temperature adds to the lost sharing. It meets the 72 to 88 kHz of the rows, but it is 5.1% below 80 kHz. Should the range ever need to hold the 5% of the stretch goal, the lever is Cp rather than the gap, because sharing moves the band by about 0.9% per MHz of f0 (2·R·Cp = 8.7 ns at typical, with R = 40.8 kΩ and Cp = 106 fF), while a smaller gap wins back at most 1.7% at 5 MHz and must stay above 100 ps at fast_cold and above the routed skew of the phase generator.
+No row misses, so the drivers stay as they are. The paragraphs above use the first-cut run. With the drawn core and C = 60 pF the leg resistance is 1.74 times larger, so 2·R·Cp is 19 ns at typical (R = 71 kΩ, Cp = 139 fF) and sharing moves the band by about 2% per MHz of f0. The narrowest band is then 73.7 kHz at 1 MHz and slow_hot, 1.7 kHz inside the 72 kHz of the row and 7.9% below 80 kHz. The widest share is 0.108 at 5 MHz and fast_cold, where the gain is −2.75 dB. Should the range ever need more margin at 1 MHz, the lever is Cp rather than the gap, because a smaller gap wins back at most 1.7% at 5 MHz and must stay above 100 ps at fast_cold and above the routed skew of the phase generator.
+
+## Drawn core
+
+The core is drawn by layout/punctra_core.tcl from the kit's generators: the 8 x 8 array of cap_cmim units, the switches in two mirrored rows at the west mouth of the channel with a dummy at each end, and the final drivers in the channel under column 0. Every port is on the west edge, so a and b run about 40 um. Each unit row carries four TopMetal2 tracks, one for each plate net, and every unit drops onto its own net's track. Four TopMetal1 trunks, translated copies of each other, join the tracks west of the array and reach their two switches through identical slices. All 32 tracks are the same length and each crosses all four trunks, so the plates see the same wiring.
+
+**MIM area above the kit's recommendation.** The first layout held four 100 pF capacitors in 64 units of 64.5 um. The kit's DRC deck (`signoff run signoff/punctra_core.toml --only drc,lvs,pex`, 2026-12-23) flagged rule MIM.gR: the recommended total MIM area of a whole chip is 174,800 um², and the filter alone held 266,256 um². We cut C to 60 pF, sixteen units of 50 um for each capacitor, 160,000 um² in all (92% of the figure for a chip, which leaves about 22 pF of cap_cmim for the rest of the chip). R·C must stay the same, and the larger R also makes the sharing term larger, so the legs grew by 1.74 (R0 26.35 kΩ, Ru 638 Ω in rtrim at typ). The cost is in Cp. Each 100 fF now costs about 0.48 dB of gain and moves the band 5% at a held code (0.28 dB and 3% before), and the output noise rises by about 2 dB. The change was reviewed like the plan (design review, R4-1 to R4-7). On the extracted core the worst gain at f0 is −2.62 dB at fast_cold (`signoff sim signoff/punctra.toml filter_tone --corner typ,slow_cold,slow_hot,fast_cold --samples 0`, 2026-12-23), against −2.25 dB for the first cut.
+
+**Guard ring against open gate ends.** With a gate contact at one end only, the generator's guard ring sat too close to the open gate ends for the pSD.i and pSD.j rules of the kit's full deck. Every device now has gate contacts at both ends.
+
+**Metal rules at the hand-painted joins.** The kit's deck found five kinds of fault in the wiring we paint. Straps from the dummy strips overlapped the gate bus by 0.01 um and left a 0.13 um neck (M1.a), so they now run through the whole bus. Guard-ring straps 0.4 um wide sat 0.185 um from the gate buses, where wide metal needs 0.22 um (M1.e), so they are 0.29 um wide except at the via stacks. Gate jogs ended between the generator's via pads and left 0.155 um notches (M2.b), so they now cover both pads. Via pads of 0.3 x 0.3 um and the lone far gate contact of the one-finger pull-up were under the minimum area (M2.d, M3.d), so the pads are 0.3 x 0.5 um and a Metal2 patch covers the contact.
+
+**Instances placed by their corner.** `getcell` placed each cell by the corner of its bounding box, not by its origin, so the units landed off the grid. The script places cells with `getcell NAME child 0 0 parent X Y`.
+
+**Magic exits with 0 after a Tcl error.** A script that stopped half way still left the old GDS and a good exit status. `make layout` deletes the GDS first and fails when no new one is written. The script also sets boxes with `box values`, because `box` in microns prints every box and made a log of 143 kB.
+
+**Every finger is a device after extraction.** The extracted netlist holds each 2 um finger of a switch as its own transistor, and the dummies too, so the core has 104 MOS devices instead of 16. The whole-filter runs take 2.3 times the CPU time of the schematic runs (filter_tone 245 s against 110 s at typ, same day) and core_tone three times.
+
+**The clock period moved into the tone deck.** The tuning bench made the clock period a function of f0 inside wholefilter.tcl, and core_tone and powerup still read the old namespace variable, so their first runs after the merge stopped with a Tcl error and the core's spec check failed with no value. Both now compute the period from f0.
+
+**Unequal gate lines.** Each gate line runs from slice 0 to its own driver, and the drivers sit at different distances. The gap from ph3 falling to ph0 rising is the smallest, 196 ps at fast_cold against 255 ps for the other three (`signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5`, 2026-12-23), and 190.8 ps in the worst of five mismatch samples. The rows hold, and the model will carry each gap.
 
 ## Benches and tools
 

@@ -1,8 +1,8 @@
 # Records of runs outside CI
 
-Longer runs are make targets. Their figures are recorded here, misses too, with the run that made them. All were on the schematics.
+Longer runs are make targets. Their figures are recorded here, misses too, with the run that made them. Each section says which design it ran on. The runs before 2026-12-23 were on the first cut (C = 100 pF, every block a schematic), and the later ones on the drawn core (C = 60 pF, extracted) with the other blocks as schematics.
 
-## Production trim on transistors (make trim-transistors, 2026-12-22, typ)
+## Production trim on transistors (make trim-transistors, 2026-12-22, typ, first cut)
 
 The bench runs the same Tcl trim as filter_tone (tones at f0 and f0 + 40 kHz, binary search and the nearer of the two neighbouring codes) on the whole transistor filter at 27 C and 1.2 V, against the target of the closed form with Cp. At the chosen code it then measures tones at f0 − 60, − 40, − 20, 0, + 20 and + 40 kHz, fits the resonance, and runs one tone on each −3 dB point of the fit.
 
@@ -19,7 +19,7 @@ The bench runs the same Tcl trim as filter_tone (tones at f0 and f0 + 40 kHz, bi
 
 The transistor trim lands one code above the closed form, and the trimmed band is 2.1% narrow, inside the ±10% of the specification and the ±5% stretch goal. It took 712 CPU seconds.
 
-## Block benches at the crossings (make crossings, 2026-12-22)
+## Block benches at the crossings (make crossings, 2026-12-22, first cut)
 
 The crossings of the specified ranges that the corners do not reach, run with tests/cases/crossings.toml. Every project row holds at each.
 
@@ -30,21 +30,21 @@ The crossings of the specified ranges that the corners do not reach, run with te
 | ss, 105 C, 1.08 V, low R and C | 133.9 | 91.5 | 273 | 667 | 83.4 | 4.5 | −0.21 | 349 |
 | ff, −40 C, 1.32 V, high R and C | 56.0 | 38.1 | 326 | 228 | 77.0 | 0.5 | −0.14 | 560 |
 
-## Power-up (make powerup, 2026-12-23, slow_cold)
+## Power-up (make powerup, 2026-12-23, slow_cold, drawn core)
 
-The bench ramps VDD from 0 to 1.08 V in 10 us on the whole transistor filter, with the capacitors discharged (no `.ic`), and releases reset 2 ns after the ramp ends. The clock (16 MHz through 50 Ω), ibias (10 uA) and the coil tone at f0 (100 mVpp differential) run from time zero. The trim pins are strapped to the rails at code 5, which the run computes as filter_tone does (the production trim on the closed form at 27 C and 1.2 V). The run stops at 60 us.
+The bench ramps VDD from 0 to 1.08 V in 10 us on the whole transistor filter, with the capacitors discharged (no `.ic`), and releases reset 2 ns after the ramp ends. The clock (16 MHz through 50 Ω), ibias (10 uA) and the coil tone at f0 (100 mVpp differential) run from time zero. The trim pins are strapped to the rails at code 4, which the run computes as filter_tone does (the production trim on the closed form at 27 C and 1.2 V). The run stops at 60 us.
 
 Every figure is read in windows of whole f0 periods. vcm and the output common mode (outp + outn)/2 are averaged over each period, and vcm is compared with VDD/4 averaged from the supply over the same period. The output tone is the coherent DFT of outp − outn over four periods, in windows one period apart. The final value of the common mode and of the tone is that of the last window. A time is the end of the first window from which the figure stays in its band to the end of the run, and it counts only if the band has then held for at least 15 us. Anything else is a miss.
 
 | What | Band | Time after the ramp ends |
 |---|---|---|
-| vcm against VDD/4 | 1% of VDD/4 | miss, ends 5.95 mV (2.2%) above VDD/4 |
-| vcm against its own final value (0.2760 V) | 1% | 22.5 us |
-| Output common mode (final 0.7969 V) | 1% of the final value | 22.5 us |
-| Output tone at f0 (final 38.97 mV peak, −2.16 dB from the pins) | 0.1 dB of the final amplitude | 19.25 us |
+| vcm against VDD/4 | 1% of VDD/4 | miss, ends 5.98 mV (2.2%) above VDD/4 |
+| vcm against its own final value (0.2760 V) | 1% | 17.75 us |
+| Output common mode (final 0.7969 V) | 1% of the final value | 19.75 us |
+| Output tone at f0 (final 37.62 mV peak, −2.47 dB from the pins) | 0.1 dB of the final amplitude | 19.0 us |
 
-vcm misses its band because the buffer's static offset at slow_cold is larger than the band (2.7 mV). The cmbuf_loop bench shows the same offset on the buffer alone, 5.98 mV (`signoff sim signoff/punctra.toml cmbuf_loop --corner slow_cold --samples 0`, 2026-12-23), inside the specification's ±15 mV. On its way up vcm passes through the 1% band and leaves it again. When reset is released, the discharged capacitors draw their charge from vcm through the legs, and vcm falls to 0.174 V (a period mean) before it recovers with the capacitors' common mode. The common mode settles later than the tone, which follows the envelope time constant RC of about 4 us. Until reset is released every switch is open, so the coil tone reaches the followers through the legs unfiltered.
+vcm misses its band because the buffer's static offset at slow_cold is larger than the band (2.7 mV). The cmbuf_loop bench shows the same offset on the buffer alone, 5.98 mV (`signoff sim signoff/punctra.toml cmbuf_loop --corner slow_cold --samples 0`, 2026-12-23), inside the ±15 mV of the cm_offset row. On its way up vcm passes through the 1% band and leaves it again. When reset is released, the discharged capacitors draw their charge from vcm through the legs, and vcm falls to 0.212 V (a period mean) before it recovers with the capacitors' common mode. The common mode settles later than the tone, which follows the envelope time constant RC of about 4 us. Until reset is released every switch is open, so the coil tone reaches the followers through the legs unfiltered.
 
 Note that the phase generator's bridges take their logic levels from the corner's supply parameter, not from the ramping supply. The logic is therefore ideal during the ramp, where it is held in reset. The clock source swings the full 1.08 V from time zero, as in the other benches.
 
-The run took 274 CPU seconds (the bench's own sum over its ngspice runs, of which the two block runs for the trim take under one second) and 4 min 43 s of wall time.
+The run took 446 CPU seconds (the bench's own sum over its ngspice runs, of which the two block runs for the trim take about one second) and 7 min 36 s of wall time. On the first cut (C = 100 pF, schematics, same day) vcm fell to 0.174 V and the three settling times were 22.5, 22.5 and 19.25 us.
