@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl layout layout-png test tcltest signoff clean trim-transistors crossings powerup
+.PHONY: all netlists rtl layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors crossings powerup
 
 all: netlists rtl layout
 
@@ -48,8 +48,14 @@ layout-png: layout
 tcltest:
 	tclsh tests/tcl/all.tcl
 
-signoff: all
+# The whole filter first, then the drawn core alone
+signoff: signoff-filter signoff-core
+
+signoff-filter: all
 	signoff run signoff/punctra.toml
+
+signoff-core: all
+	signoff run signoff/punctra_core.toml
 
 test: all tcltest signoff
 

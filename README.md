@@ -2,12 +2,12 @@
 
 Punctra is a clock-tuned, differential 4-path switched-RC bandpass filter macro on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, −40 to 105 C). It takes the excitation carrier of an inductive position sensor out of the receive coil's signal ahead of the demodulator. The centre f0 = 4 MHz follows a clock at 4·f0 from the chip (f0 from 1 to 5 MHz), and the 80 kHz bandwidth is set by R and C, with a 5-bit production trim of R.
 
-Each leg of the coil runs through its half of the trim array to a switch node (a or b). Four 100 pF capacitors take turns on the nodes: in phase k, capacitor k sits on a and capacitor k+2 on b, so every capacitor charges from one leg and gives its charge to the other half a period later. Near f0 the filter follows G0/(1 + j2π(f − f0)RC) with G0 = 8/π² and R the loop resistance 2·(Rleg + Rsw). PMOS followers read a and b into 1 pF each.
+Each leg of the coil runs through its half of the trim array to a switch node (a or b). Four 60 pF capacitors take turns on the nodes: in phase k, capacitor k sits on a and capacitor k+2 on b, so every capacitor charges from one leg and gives its charge to the other half a period later. Near f0 the filter follows G0/(1 + j2π(f − f0)RC) with G0 = 8/π² and R the loop resistance 2·(Rleg + Rsw). PMOS followers read a and b into 1 pF each.
 
 ```
               coil, centre tap on vcm
    inp ──┬── RTRIM leg ──── a ──┬──────────────── OUTBUF ── outp
-         │                      │   CORE: 4 x 100 pF,
+         │                      │   CORE: 4 x 60 pF,
    inn ──┴── RTRIM leg ──── b ──┼── 8 NMOS switches, ─── OUTBUF ── outn
              trim[4:0]          │   final drivers
                                 │        ▲ ph[3:0]
@@ -40,7 +40,7 @@ On a machine with the tools below, this runs the whole filter at typical and pri
 
     make all && signoff sim signoff/punctra.toml filter_tone --corner typ --samples 0
 
-This runs the tests, the Tcl tests of the measurement code and then `signoff run`, whole:
+This runs the Tcl tests of the measurement code and then `signoff run`, whole, on signoff/punctra.toml (the whole filter) and then on signoff/punctra_core.toml (the drawn core alone):
 
     make test
 
