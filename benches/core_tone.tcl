@@ -66,15 +66,7 @@ wrdata $out v(inp) v(inn) v(a) v(b)
 .endc
 .end
 "
-set path [file join $dir core.sp]
-wholefilter::write_file $path $deck
-file delete $out
-wholefilter::ngspice $path
-if {![file exists $out]} {
-    error "[file tail $out] was not written"
-}
-
-set data [::punctra::read_columns $out]
+set data [wholefilter::run_deck [file join $dir core.sp] $deck $out]
 set gain [wholefilter::gain_db $data v(a) v(b) $f0 $settle [wholefilter::periods $f0 $window]]
 puts [format "gain_f0_db = %.4f" $gain]
 puts [format "cpu_s = %.1f" $::wholefilter::cpu]

@@ -65,14 +65,7 @@ wrdata $out v(vdd) v(vcm) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end
 "
-set path [file join $dir powerup.sp]
-wholefilter::write_file $path $deck
-file delete $out
-wholefilter::ngspice $path
-if {![file exists $out]} {
-    error "[file tail $out] was not written"
-}
-set data [::punctra::read_columns $out]
+set data [wholefilter::run_deck [file join $dir powerup.sp] $deck $out]
 set times [dict get $data time]
 set outp [dict get $data v(outp)]
 set outn [dict get $data v(outn)]

@@ -319,6 +319,17 @@ proc ::wholefilter::tone_runs {specs {jobs 1}} {
     return $outs
 }
 
+# One deck of the bench's own, and the columns that it writes
+proc ::wholefilter::run_deck {path deck out} {
+    write_file $path $deck
+    file delete $out
+    ngspice $path
+    if {![file exists $out]} {
+        error "[file tail $out] was not written"
+    }
+    return [::punctra::read_columns $out]
+}
+
 proc ::wholefilter::tone_run {args} {
     return [lindex [tone_runs [list $args]] 0]
 }

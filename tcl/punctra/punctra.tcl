@@ -40,6 +40,25 @@ proc ::punctra::require_count {name value} {
     return $value
 }
 
+proc ::punctra::require_samples {times values} {
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "time has $count points but the signal has [llength $values]"
+    }
+    if {$count < 2} {
+        error "need at least two samples, got $count"
+    }
+    set previous ""
+    foreach time $times value $values {
+        require_number "time point" $time
+        require_number "signal value" $value
+        if {$previous ne "" && $time <= $previous} {
+            error "time is not strictly increasing at $time s (after $previous s)"
+        }
+        set previous $time
+    }
+}
+
 proc ::punctra::db {value} {
     require_positive "value for dB" $value
     return [expr {20.0 * log10($value)}]

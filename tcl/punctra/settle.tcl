@@ -1,24 +1,5 @@
 # Window means, sliding tones and settling times on transient data
 
-proc ::punctra::require_samples {times values} {
-    set count [llength $times]
-    if {$count != [llength $values]} {
-        error "time has $count points but the signal has [llength $values]"
-    }
-    if {$count < 2} {
-        error "need at least two samples, got $count"
-    }
-    set previous ""
-    foreach time $times value $values {
-        require_number "time point" $time
-        require_number "signal value" $value
-        if {$previous ne "" && $time <= $previous} {
-            error "time is not strictly increasing at $time s (after $previous s)"
-        }
-        set previous $time
-    }
-}
-
 # Mean of COUNT back-to-back windows of length SPAN from TSTART, by the
 # trapezoid rule with the edges interpolated. Returns the window ends and means.
 proc ::punctra::window_means {times values tstart span count} {

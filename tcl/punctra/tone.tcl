@@ -6,22 +6,7 @@ proc ::punctra::tone {times values freq tstart periods} {
     require_number TSTART $tstart
     require_count PERIODS $periods
 
-    set count [llength $times]
-    if {$count != [llength $values]} {
-        error "time has $count points but the signal has [llength $values]"
-    }
-    if {$count < 2} {
-        error "need at least two samples, got $count"
-    }
-    set previous ""
-    foreach time $times value $values {
-        require_number "time point" $time
-        require_number "signal value" $value
-        if {$previous ne "" && $time <= $previous} {
-            error "time is not strictly increasing at $time s (after $previous s)"
-        }
-        set previous $time
-    }
+    require_samples $times $values
 
     # Window of whole periods
     set period [expr {1.0 / $freq}]
