@@ -17,29 +17,29 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From `.ci/run` on a clean clone, 2026-12-23, worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every figure below is simulated on its extracted netlist. The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the open items of signoff/pending.
+From the `signoff run` of both configurations inside `.ci/run` on a clean clone, 2026-12-23, worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the open items of signoff/pending.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Gain at f0 at the outputs | ≥ −3.5 dB | −2.62 dB | fast_cold |
-| Rejection at f0 − 1 MHz | ≥ 24 dB | 29.1 dB | slow_cold |
-| Rejection at f0 + 1 MHz | ≥ 24 dB | 27.2 dB | fast_cold |
-| Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.49 dB | slow_cold |
-| Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 29.1 dB | slow_cold |
-| Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.2 dB | slow_cold |
-| Supply current | ≤ 0.35 mA | 0.076 mA | typ |
-| Response near f0 against the closed form | ≤ 0.5 dB | 0.16 dB | typ |
-| CMBUF phase margin | ≥ 60° | 78.5° | slow_cold |
-| Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.09 dB | slow_cold |
-| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.75 dB | fast_cold |
-| Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 73.7 kHz | slow_hot |
-| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 77.3 kHz | slow_hot |
-| Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.08 dB | fast_cold |
-| Switch-node capacitance Cp, with 50 fF of estimated wiring | ≤ 150 fF | 139.8 fF | slow_cold |
-| Spread of C between the four capacitors | ≤ 0.2% | 0.010% | fast_cold |
-| Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold |
-| Break-before-make gap at the switch gates | ≥ 100 ps | 196 ps | fast_cold |
-| Break-before-make gap, 5 mismatch samples | ≥ 100 ps | 191 ps | fast_cold |
+| Figure | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Gain at f0 at the outputs | ≥ −3.5 dB | −2.62 dB | fast_cold | extracted core, other blocks schematics |
+| Rejection at f0 − 1 MHz | ≥ 24 dB | 29.1 dB | slow_cold | extracted core, other blocks schematics |
+| Rejection at f0 + 1 MHz | ≥ 24 dB | 27.2 dB | fast_cold | extracted core, other blocks schematics |
+| Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.49 dB | slow_cold | extracted core, other blocks schematics |
+| Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 29.1 dB | slow_cold | extracted core, other blocks schematics |
+| Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.2 dB | slow_cold | extracted core, other blocks schematics |
+| Supply current | ≤ 0.35 mA | 0.076 mA | typ | extracted core, other blocks schematics |
+| Response near f0 against the closed form | ≤ 0.5 dB | 0.16 dB | typ | extracted core, other blocks schematics |
+| CMBUF phase margin | ≥ 60° | 78.5° | slow_cold | CMBUF schematic alone |
+| Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.09 dB | slow_cold | extracted core, other blocks schematics |
+| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.75 dB | fast_cold | extracted core, other blocks schematics |
+| Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 73.7 kHz | slow_hot | extracted core, other blocks schematics |
+| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 77.3 kHz | slow_hot | extracted core, other blocks schematics |
+| Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.08 dB | fast_cold | extracted core alone |
+| Switch-node capacitance Cp, with 50 fF of estimated wiring | ≤ 150 fF | 139.8 fF | slow_cold | extracted core, RTRIM and OUTBUF schematics |
+| Spread of C between the four capacitors | ≤ 0.2% | 0.010% | fast_cold | extracted core alone |
+| Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold | extracted core alone |
+| Break-before-make gap at the switch gates | ≥ 100 ps | 196 ps | fast_cold | extracted core, PREDRV schematic |
+| Break-before-make gap, 5 mismatch samples | ≥ 100 ps | 191 ps | fast_cold | extracted core, PREDRV schematic |
 
 Each capacitor is 60 pF, sixteen cap_cmim units of 50 um in an 8 x 8 common-centroid array (doc/punctra_core_layout.png). The core holds 160,000 um² of MIM, 92% of the kit's recommended total of 174,800 um² for a whole chip, and its area is 202,470 um². The trim codes chosen at 27 C and 1.2 V are 4, 14 and 26 at slow, typical and fast. The bandwidth rows of the tuning range come from the mean of the ratios at f0 ± 40 kHz (design notes, Tuning range).
 
