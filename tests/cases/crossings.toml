@@ -44,6 +44,10 @@ hbt = "wcs"
 cells = ["punctra_rtrim", "punctra_core", "punctra_predrv", "punctra_cmbuf", "punctra_outbuf"]
 schematic = "build/netlist/{cell}.spice"
 
+[[cell]]
+name = "punctra_core"
+layout = "build/layout/punctra_core.gds"
+
 [spice]
 options = "reltol=1e-4 method=gear"
 

@@ -30,6 +30,17 @@ The crossings of the specified ranges that the corners do not reach, run with te
 | ss, 105 C, 1.08 V, low R and C | 133.9 | 91.5 | 273 | 667 | 83.4 | 4.5 | −0.21 | 349 |
 | ff, −40 C, 1.32 V, high R and C | 56.0 | 38.1 | 326 | 228 | 77.0 | 0.5 | −0.14 | 560 |
 
+## Block benches at the crossings (make crossings, 2026-12-23, drawn core)
+
+The same crossings after the core was drawn and C became 60 pF, with the extracted core in switch_rsw and phase_gap. Every project row holds at each.
+
+| Crossing | Rsw (Ω) | Bypass (Ω) | Smallest trim step (Ω) | Cp (fF) | Spread of C (%) | Phase gap (ps) | CMBUF margin (deg) | VCM offset (mV) | OUTBUF gain (dB) | OUTBUF headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 105 C, 1.08 V, low R and C | 94.3 | 64.1 | 463 | 139.2 | 0.010 | 308 | 82.7 | 0.7 | −0.18 | 450 |
+| ss, −40 C, 1.32 V, high R and C | 70.7 | 48.0 | 651 | 138.8 | 0.008 | 325 | 77.8 | 3.6 | −0.14 | 464 |
+| ss, 105 C, 1.08 V, low R and C | 134.1 | 91.5 | 510 | 139.9 | 0.010 | 573 | 83.4 | 4.5 | −0.21 | 349 |
+| ff, −40 C, 1.32 V, high R and C | 56.1 | 38.2 | 518 | 138.4 | 0.008 | 196 | 77.0 | 0.5 | −0.14 | 560 |
+
 ## Power-up (make powerup, 2026-12-23, slow_cold, drawn core)
 
 The bench ramps VDD from 0 to 1.08 V in 10 us on the whole transistor filter, with the capacitors discharged (no `.ic`), and releases reset 2 ns after the ramp ends. The clock (16 MHz through 50 Ω), ibias (10 uA) and the coil tone at f0 (100 mVpp differential) run from time zero. The trim pins are strapped to the rails at code 4, which the run computes as filter_tone does (the production trim on the closed form at 27 C and 1.2 V). The run stops at 60 us.
