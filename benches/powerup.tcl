@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 
 set f0 $::wholefilter::f0
 set period [expr {1.0 / $f0}]
-set clock_period [expr {1.0 / (4.0 * $::wholefilter::f0)}]
+set clock_period [expr {1.0 / (4.0 * $f0)}]
 
 # Timing of the run. The ramp is 160 clock periods, so ph0 rises on the
 # same clock edge after the release as in the other benches.
@@ -19,9 +19,7 @@ set tone_band_db 0.1
 set tone_periods 4
 
 # A figure counts as settled only once it has stayed in its band for the last
-# 15 us of the run. That is about two and a half of the slowest time constant
-# (the common mode, near 6 us), so the last window is within a tenth of the
-# band of its true final value.
+# 15 us of the run, so a drift still under way at the end is not taken for settling.
 set hold 15e-6
 
 # Code from the production trim at 27 C and 1.2 V, as in filter_tone

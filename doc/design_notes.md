@@ -90,6 +90,8 @@ The core is drawn by layout/punctra_core.tcl from the kit's generators: the 8 x 
 
 **Parallel ngspice inside a command bench.** signoff counts a command bench as one core. Three corners under `-j 3`, each with two tone runs at once, would put six ngspice on three cores. The tuning bench therefore runs its 1 MHz and 5 MHz decks one after the other, which costs about a minute of wall time at each corner.
 
+**A wrong known answer.** The first test of the width from the two ratios used an expected value worked out by hand for ratios of −2 and −4 dB, and it was wrong, so the test failed on correct code. The tests now use poles whose answer is exact by construction (the closed form with and without sharing, and a pole 80 kHz wide placed 10 kHz off f0 on either side).
+
 **A third tone in the coil.** The coil fixture now has three tone sources in each half, and the third stays at 0 V in every one-tone deck. filter_tone and response print the same figures at typ with it as without it, and their waveforms agree within 3 nV (`signoff sim signoff/punctra.toml filter_tone` and `response`, `--corner typ --samples 0`, 2026-12-23).
 
 **Supply in a control block.** `{vdd}` is not a vector inside `.control`. The decks copy it with `.csparam`.
