@@ -25,6 +25,7 @@ foreach offset {0 20e3 -20e3 40e3 -40e3 80e3 -80e3} {
     set measured [wholefilter::gain_db $data v(xdut.a) v(xdut.b) $freq 8e-6 [wholefilter::periods $freq 4e-6]]
     set expected [dict get [::punctra::closed_form $freq $f0 $r $c "" $share] db]
     set error [expr {$measured - $expected}]
+    puts [format "%s_db = %.4f" $name $measured]
     puts [format "%s_error_db = %.4f" $name $error]
     lappend errors $error
 }

@@ -72,6 +72,16 @@ echo "cp_ff = $&cp"
 echo "cp_a_ff = $&cpa"
 echo "cp_b_ff = $&cpb"
 
+* each capacitor through its own a-switch, for the model
+let c0pf = real(c0)*1e12
+let c1pf = real(c1)*1e12
+let c2pf = real(c2)*1e12
+let c3pf = real(c3)*1e12
+echo "c0_pf = $&c0pf"
+echo "c1_pf = $&c1pf"
+echo "c2_pf = $&c2pf"
+echo "c3_pf = $&c3pf"
+
 * each switch, named by the capacitor that it joins to a or b
 let rswa0 = real(za0)
 let rswa1 = real(za1)

@@ -23,6 +23,10 @@ namespace eval ::wholefilter {
     # CPU seconds of every ngspice run of this bench
     variable cpu 0.0
 }
+# make trim-target writes the trim target, so its own run goes without one
+if {![info exists ::making_trim_target]} {
+    source [file join $::wholefilter::root model trim_target.tcl]
+}
 
 # Environment
 proc ::wholefilter::env {name} {
@@ -162,26 +166,50 @@ proc ::wholefilter::block_run {bench name {temp ""} {vdd ""}} {
     return [ngspice $path]
 }
 
-# R(code), Rsw and C from block runs: a dict with rleg (32 values), rsw, c
+# Block runs for the closed form and the model: a dict with rleg (mean of
+# both legs), rleg_a and rleg_b (32 codes each), rsw (largest switch), c
+# (mean), cp (larger node) and the model's own keys of each switch, capacitor,
+# node and phase edge
 proc ::wholefilter::block_parameters {name {temp ""} {vdd ""}} {
     set trim [block_run rtrim ${name}_rtrim $temp $vdd]
     set rleg {}
+    set rlegA {}
+    set rlegB {}
     foreach line [split $trim \n] {
         if {[regexp {^code (\d+) rp (\S+) rn (\S+)} $line -> code rp rn]} {
             if {$code != [llength $rleg]} {
                 error "trim table out of order at code $code"
             }
-            lappend rleg [expr {0.5 * ([::punctra::require_positive rp $rp] + [::punctra::require_positive rn $rn])}]
+            lappend rlegA [::punctra::require_positive rp $rp]
+            lappend rlegB [::punctra::require_positive rn $rn]
+            lappend rleg [expr {0.5 * ($rp + $rn)}]
         }
     }
     if {[llength $rleg] != 32} {
         error "trim run gave [llength $rleg] codes, not 32"
     }
+    set result [dict create rleg $rleg rleg_a $rlegA rleg_b $rlegB]
+
+    # switch_rsw names each b-switch by the capacitor that it joins, and the
+    # model by the phase that drives it, two capacitors on
     set switch [figures [block_run switch_rsw ${name}_switch $temp $vdd]]
-    set rsw [figure $switch rsw_ohm]
-    set c [expr {[figure $switch c_pf] * 1e-12}]
-    set cp [expr {[figure $switch cp_ff] * 1e-15}]
-    return [dict create rleg $rleg rsw $rsw c $c cp $cp]
+    dict set result rsw [figure $switch rsw_ohm]
+    dict set result c [expr {[figure $switch c_pf] * 1e-12}]
+    dict set result cp [expr {[figure $switch cp_ff] * 1e-15}]
+    dict set result cp_a [expr {[figure $switch cp_a_ff] * 1e-15}]
+    dict set result cp_b [expr {[figure $switch cp_b_ff] * 1e-15}]
+    foreach k {0 1 2 3} {
+        dict set result rsw_a$k [figure $switch rsw_a${k}_ohm]
+        dict set result rsw_b$k [figure $switch rsw_b[expr {($k + 2) % 4}]_ohm]
+        dict set result c$k [expr {[figure $switch c${k}_pf] * 1e-12}]
+    }
+
+    set edges [figures [block_run phase_edges ${name}_edges $temp $vdd]]
+    foreach k {0 1 2 3} {
+        dict set result on$k [expr {[figure $edges on${k}_ps] * 1e-12}]
+        dict set result off$k [expr {[figure $edges off${k}_ps] * 1e-12}]
+    }
+    return $result
 }
 
 proc ::wholefilter::loop_r {parameters code} {
@@ -200,24 +228,108 @@ proc ::wholefilter::sharing {parameters r {f0 ""}} {
     return [::punctra::sharing $r [dict get $parameters cp] [centre $f0]]
 }
 
-# Production trim on the closed form with block parameters at 27 C, 1.2 V
-proc ::wholefilter::closed_form_ratio {parameters code} {
-    variable f0
-    variable trim_offset
-    set r [loop_r $parameters $code]
-    return [::punctra::ratio_db $f0 $trim_offset $r [dict get $parameters c] [sharing $parameters $r]]
+# Model parameters at one code from block runs, with the routed skew of the
+# phase generator's outputs added to the edges of each phase
+proc ::wholefilter::model_parameters {parameters code} {
+    set model [dict create \
+        rleg_a [lindex [dict get $parameters rleg_a] $code] \
+        rleg_b [lindex [dict get $parameters rleg_b] $code] \
+        cp_a [dict get $parameters cp_a] \
+        cp_b [dict get $parameters cp_b]]
+    set skew [routed_skew]
+    foreach k {0 1 2 3} {
+        foreach key [list rsw_a$k rsw_b$k c$k] {
+            dict set model $key [dict get $parameters $key]
+        }
+        dict set model on$k [expr {[dict get $parameters on$k] + [dict get $skew on$k]}]
+        dict set model off$k [expr {[dict get $parameters off$k] + [dict get $skew off$k]}]
+    }
+    return $model
 }
 
-# The target is the ratio of a response whose band is exactly 80 kHz wide
-proc ::wholefilter::trim {parameters} {
+# Routed arrivals of ph[3:0] from the phase generator's flow, each less the
+# mean of all eight, at the flow's corner for this process (both at typical)
+proc ::wholefilter::routed_skew {} {
+    variable root
+    set path [file join $root model routed_delays.params]
+    set arrivals [dict create]
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(ph[0-3]_(rise|fall)_(slow|fast))\s+(\S+)$} $line -> key - - value]
+                || ![::punctra::is_number $value]} {
+            error "[file tail $path]: cannot read \"$line\""
+        }
+        dict set arrivals $key $value
+    }
+    set corners [dict get {ss slow ff fast tt {slow fast}} [env PROCESS]]
+    set edges {}
+    foreach k {0 1 2 3} {
+        foreach {edge key} [list rise on$k fall off$k] {
+            set sum 0.0
+            foreach corner $corners {
+                set name ph${k}_${edge}_$corner
+                if {![dict exists $arrivals $name]} {
+                    error "[file tail $path] has no $name"
+                }
+                set sum [expr {$sum + [dict get $arrivals $name]}]
+            }
+            dict set edges $key [expr {$sum / [llength $corners]}]
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}[dict values $edges]] / 8.0}]
+    return [dict map {key value} $edges {expr {$value - $mean}}]
+}
+
+proc ::wholefilter::model_dir {} {
+    set dir [file join [rundir] model]
+    file mkdir $dir
+    return $dir
+}
+
+proc ::wholefilter::model_vvp {} {
+    variable root
+    set vvp [file join $root build model punctra_model_tb.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing: run make first"
+    }
+    return $vvp
+}
+
+# Gains in dB at a and b for a set of tones, on the model
+proc ::wholefilter::model_gains {name model tones settle window {f0 ""}} {
+    return [::punctra::model_gains [model_vvp] $model [model_dir] $name [centre $f0] $tones $settle $window]
+}
+
+# Output amplitudes at FREQS for a set of input tones, on the model
+proc ::wholefilter::model_spectrum {name model tones settle window freqs {f0 ""}} {
+    set outputs [::punctra::model_outputs [model_vvp] $model [model_dir] $name [centre $f0] $tones $settle $window $freqs]
+    return [lmap output $outputs {dict get $output amplitude}]
+}
+
+proc ::wholefilter::model_bandwidth {name model {f0 ""}} {
+    return [::punctra::model_bandwidth [model_vvp] $model [model_dir] $name [centre $f0]]
+}
+
+# Trim tones at f0 and f0 + 40 kHz, coherent over 25 us
+proc ::wholefilter::model_ratio {parameters code} {
     variable f0
     variable trim_offset
-    variable target_bandwidth
-    set c [dict get $parameters c]
-    set target_r [::punctra::resistance_for_bandwidth $target_bandwidth $c [dict get $parameters cp] $f0]
-    set target [::punctra::ratio_db $f0 $trim_offset $target_r $c [sharing $parameters $target_r]]
-    set result [::punctra::trim_search [list ::wholefilter::closed_form_ratio $parameters] $target]
-    dict set result target $target
+    variable amplitude
+    set tones [list [expr {$amplitude / 2.0}] $f0 0 [expr {$amplitude / 2.0}] [expr {$f0 + $trim_offset}] 0]
+    lassign [model_gains trim_code$code [model_parameters $parameters $code] $tones 10e-6 [expr {1.0 / $trim_offset}]] centre edge
+    return [expr {$edge - $centre}]
+}
+
+# Production trim on the model with block parameters at 27 C, 1.2 V. The
+# target is the ratio of a response exactly 80 kHz wide on the model at
+# typical, set once by make trim-target.
+proc ::wholefilter::trim {parameters} {
+    variable trim_target_db
+    set result [::punctra::trim_search [list ::wholefilter::model_ratio $parameters] $trim_target_db]
+    dict set result target $trim_target_db
     return $result
 }
 

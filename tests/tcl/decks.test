@@ -59,6 +59,21 @@ test deck-1.6 {a gate that never rises gives no gap and an error} -body {
     list [dict exists $stuck gap_min_ps] [expr {[dict get $stuck errors] > 0}]
 } -result {0 1}
 
+set edges [run_case phase_edges_known]
+
+test deck-3.1 {turn-on of each phase against the clock edge that raised it} -body {
+    pick $edges {von_v on0_ps on1_ps on2_ps on3_ps}
+} -match near -result {0.8231 1e-4 774.367 0.5 874.367 0.5 724.367 0.5 974.367 0.5}
+
+test deck-3.2 {turn-off of each phase against the clock edge that lowered it} -body {
+    pick $edges {off0_ps off1_ps off2_ps off3_ps errors}
+} -match near -result {331.408 0.5 281.408 0.5 381.408 0.5 231.408 0.5 0 0}
+
+test deck-3.3 {a gate that never rises gives no edges and an error} -body {
+    set stuck [run_case phase_edges_stuck]
+    list [dict exists $stuck on0_ps] [expr {[dict get $stuck errors] > 0}]
+} -result {0 1}
+
 set trim [run_case rtrim_known]
 
 test deck-2.1 {leg resistance at the end codes and the mean step} -body {

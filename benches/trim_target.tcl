@@ -1,0 +1,55 @@
+# Trim target: the ratio of f0 + 40 kHz to f0 of a response exactly 80 kHz wide, on the model at typical
+
+set ::making_trim_target 1
+source [file join [file dirname [info script]] wholefilter.tcl]
+
+if {[wholefilter::env CORNER] ne "typ"} {
+    error "the trim target is set at the typical corner, not [wholefilter::env CORNER]"
+}
+set f0 $::wholefilter::f0
+set offset $::wholefilter::trim_offset
+set wanted $::wholefilter::target_bandwidth
+set amplitude $::wholefilter::amplitude
+
+# Both legs scaled from the middle code, so every part but the leg stays as run
+set typical [wholefilter::block_parameters typical]
+set middle [wholefilter::model_parameters $typical 16]
+proc scaled {scale} {
+    global middle
+    set model $middle
+    foreach key {rleg_a rleg_b} {
+        dict set model $key [expr {$scale * [dict get $middle $key]}]
+    }
+    return $model
+}
+proc width {scale} {
+    return [dict get [wholefilter::model_bandwidth [format "scale%.6f" $scale] [scaled $scale]] bandwidth]
+}
+
+# Secant on the leg scale; the width goes nearly as its inverse
+set low 0.9
+set high 1.1
+set lowWidth [width $low]
+set highWidth [width $high]
+for {set step 0} {$step < 12} {incr step} {
+    set scale [expr {$high - ($highWidth - $wanted) * ($high - $low) / ($highWidth - $lowWidth)}]
+    set scaleWidth [width $scale]
+    if {abs($scaleWidth - $wanted) < 1.0} {
+        break
+    }
+    set low $high
+    set lowWidth $highWidth
+    set high $scale
+    set highWidth $scaleWidth
+}
+if {abs($scaleWidth - $wanted) >= 1.0} {
+    error "no leg scale gave $wanted Hz within 1 Hz, last $scaleWidth Hz"
+}
+
+set tones [list [expr {$amplitude / 2.0}] $f0 0 [expr {$amplitude / 2.0}] [expr {$f0 + $offset}] 0]
+lassign [wholefilter::model_gains target [scaled $scale] $tones 10e-6 [expr {1.0 / $offset}]] centre edge
+
+puts [format "trim_target_db = %.5f" [expr {$edge - $centre}]]
+puts [format "bw_khz = %.4f" [expr {$scaleWidth / 1e3}]]
+puts [format "rleg_ohm = %.1f" [expr {$scale * 0.5 * ([dict get $middle rleg_a] + [dict get $middle rleg_b])}]]
+puts [format "gain_f0_db = %.4f" $centre]
