@@ -9,9 +9,9 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors crossings powerup
+.PHONY: all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors crossings powerup
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,14 @@ rtl: $(BUILD)/rtl/punctra_phasegen.vvp
 $(BUILD)/rtl/punctra_phasegen.vvp: rtl/punctra_phasegen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+MODEL_SOURCES := model/punctra_model.sv model/punctra_model_tb.sv rtl/punctra_phasegen.sv
+
+model: $(BUILD)/model/punctra_model_tb.vvp
+
+$(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s punctra_model_tb -o $@ $(MODEL_SOURCES)
 
 # The core layout takes about a second, so it is drawn again on every call.
 # Magic exits with 0 even when the script stops on a Tcl error, so the old GDS

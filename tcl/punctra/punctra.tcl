@@ -65,7 +65,7 @@ proc ::punctra::db {value} {
 }
 
 namespace eval ::punctra {
-    foreach file {columns.tcl tone.tcl settle.tcl closed_form.tcl trim.tcl steady_state.tcl loop.tcl fit.tcl} {
+    foreach file {columns.tcl tone.tcl settle.tcl closed_form.tcl trim.tcl steady_state.tcl loop.tcl fit.tcl model.tcl} {
         source [file join $library $file]
     }
     unset file

@@ -1,0 +1,411 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the differential 4-path switched-RC filter. The eight
+// switches follow ph[3:0], each phase with its own turn-on and turn-off delay,
+// and between switch events every node relaxes exactly towards its steady
+// response to the input tones, one exponential per interval. A closing switch
+// first shares charge between its capacitor and the switch node's Cp.
+module punctra_model (
+    input logic [3:0] ph
+);
+
+  localparam int MaxTones = 16;
+  localparam int MaxWords = 8;
+  localparam real Pi = 3.14159265358979323846;
+
+  real va, vb, vin;
+  event sampled;
+
+  // Parameters
+  real rleg_a, rleg_b, cp_a, cp_b;
+  real rsw_a[4], rsw_b[4], c[4], on_delay[4], off_delay[4];
+  real sample_start, sample_step, stop;
+  int tones = 0;
+  real amplitude[MaxTones], frequency[MaxTones], phase[MaxTones];
+
+  // State
+  real vc[4];
+  real state_time = 0.0;
+  logic [3:0] gate = 4'b0000;
+  logic [3:0] closed = 4'b0000;
+  bit ready = 0;
+  int out = 0;
+
+  // Parameter file
+  localparam int Names = 31;
+  string required_names[Names] = '{
+      "rleg_a", "rleg_b", "rsw_a0", "rsw_a1", "rsw_a2", "rsw_a3",
+      "rsw_b0", "rsw_b1", "rsw_b2", "rsw_b3", "c0", "c1", "c2", "c3",
+      "cp_a", "cp_b", "on0", "on1", "on2", "on3", "off0", "off1", "off2", "off3",
+      "vc0", "vc1", "vc2", "vc3", "sample_start", "sample_step", "stop"};
+
+  string words[MaxWords];
+  real numbers[MaxWords];
+  real given[Names];
+  bit seen[Names];
+
+  // Space, tab, line feed and carriage return by code, because Icarus reads
+  // the escape "\r" as a plain r
+  function automatic bit is_blank(byte character);
+    case (character)
+      8'd32, 8'd9, 8'd10, 8'd13: return 1;
+      default: return 0;
+    endcase
+  endfunction
+
+  // Words of a line up to its comment, counted beyond MaxWords
+  function automatic int split(string line);
+    int count = 0;
+    int first = -1;
+    bit comment = 0;
+    byte character;
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i < line.len() && line[i] == "#") comment = 1;
+      character = " ";
+      if (i < line.len() && !comment) character = line[i];
+      if (!is_blank(character) && first < 0) first = i;
+      if (is_blank(character) && first >= 0) begin
+        if (count < MaxWords) words[count] = line.substr(first, i - 1);
+        count++;
+        first = -1;
+      end
+    end
+    return count;
+  endfunction
+
+  // A number must fill its word, so "35k" and "1.5.3" are refused
+  function automatic bit parse_number(int index);
+    string word = words[index];
+    string rest;
+    real value;
+    if ($sscanf(word, "%g%s", value, rest) != 1) return 0;
+    numbers[index] = value;
+    return 1;
+  endfunction
+
+  function automatic int name_index(string name);
+    for (int i = 0; i < Names; i++) if (required_names[i] == name) return i;
+    return -1;
+  endfunction
+
+  function automatic real given_value(string name);
+    return given[name_index(name)];
+  endfunction
+
+  task automatic read_parameters();
+    string path, line;
+    int fd, count, index, line_number = 0;
+
+    if (!$value$plusargs("model_params=%s", path))
+      $fatal(1, "punctra_model: no parameter file, give +model_params=PATH");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "punctra_model: cannot open parameter file %s", path);
+
+    while ($fgets(line, fd) > 0) begin
+      line_number++;
+      count = split(line);
+      if (count == 0) continue;
+      if (count > MaxWords)
+        $fatal(1, "punctra_model: %s line %0d has %0d fields, at most %0d are read",
+               path, line_number, count, MaxWords);
+      for (int i = 1; i < count; i++)
+        if (!parse_number(i))
+          $fatal(1, "punctra_model: %s line %0d: \"%s\" is not a number",
+                 path, line_number, words[i]);
+
+      if (words[0] == "tone") begin
+        if (count != 4)
+          $fatal(1, "punctra_model: %s line %0d: a tone is AMPLITUDE FREQUENCY PHASE_DEG",
+                 path, line_number);
+        if (tones == MaxTones)
+          $fatal(1, "punctra_model: %s line %0d: more than %0d tones", path, line_number, MaxTones);
+        amplitude[tones] = numbers[1];
+        frequency[tones] = numbers[2];
+        phase[tones] = numbers[3] * Pi / 180.0;
+        tones++;
+      end else begin
+        index = name_index(words[0]);
+        if (index < 0)
+          $fatal(1, "punctra_model: %s line %0d: unknown parameter \"%s\"", path, line_number, words[0]);
+        if (count != 2)
+          $fatal(1, "punctra_model: %s line %0d: %s takes exactly one value", path, line_number, words[0]);
+        if (seen[index])
+          $fatal(1, "punctra_model: %s line %0d: %s is given twice", path, line_number, words[0]);
+        given[index] = numbers[1];
+        seen[index] = 1;
+      end
+    end
+    $fclose(fd);
+
+    for (int i = 0; i < Names; i++)
+      if (!seen[i]) $fatal(1, "punctra_model: %s lacks parameter %s", path, required_names[i]);
+    if (tones == 0) $fatal(1, "punctra_model: %s has no tone line", path);
+
+    rleg_a = given_value("rleg_a");
+    rleg_b = given_value("rleg_b");
+    cp_a = given_value("cp_a");
+    cp_b = given_value("cp_b");
+    for (int k = 0; k < 4; k++) begin
+      rsw_a[k] = given_value($sformatf("rsw_a%0d", k));
+      rsw_b[k] = given_value($sformatf("rsw_b%0d", k));
+      c[k] = given_value($sformatf("c%0d", k));
+      on_delay[k] = given_value($sformatf("on%0d", k));
+      off_delay[k] = given_value($sformatf("off%0d", k));
+      vc[k] = given_value($sformatf("vc%0d", k));
+    end
+    sample_start = given_value("sample_start");
+    sample_step = given_value("sample_step");
+    stop = given_value("stop");
+
+    // Range checks
+    if (rleg_a <= 0 || rleg_b <= 0) $fatal(1, "punctra_model: rleg_a and rleg_b must be positive");
+    if (cp_a < 0 || cp_b < 0) $fatal(1, "punctra_model: cp_a and cp_b must not be negative");
+    for (int k = 0; k < 4; k++) begin
+      if (rsw_a[k] <= 0 || rsw_b[k] <= 0) $fatal(1, "punctra_model: rsw_a%0d and rsw_b%0d must be positive", k, k);
+      if (c[k] <= 0) $fatal(1, "punctra_model: c%0d must be positive", k);
+      if (on_delay[k] < 0 || off_delay[k] < 0) $fatal(1, "punctra_model: on%0d and off%0d must not be negative", k, k);
+    end
+    if (sample_step <= 0) $fatal(1, "punctra_model: sample_step must be positive");
+    if (sample_start < 0 || stop < sample_start) $fatal(1, "punctra_model: need 0 <= sample_start <= stop");
+    for (int i = 0; i < tones; i++)
+      if (frequency[i] < 0) $fatal(1, "punctra_model: tone %0d has a negative frequency", i);
+  endtask
+
+  // Input tones as phasors, vin = sum of A cos(w t + phase)
+  real omega[MaxTones], tone_re[MaxTones], tone_im[MaxTones];
+
+  // Switches on each node (0 is a, 1 is b). Node a reaches capacitor k
+  // through phase k, node b reaches capacitor k + 2 through phase k.
+  int node_count[2];
+  int node_cap[2][2];
+  real node_rsw[2][2];
+
+  // Each node carries one held value that relaxes towards its steady
+  // response vp to +vin/2 (a) or -vin/2 (b) through one lag tau:
+  // the node voltage in a gap, the capacitor with one switch on, and the
+  // charge-weighted mean with two on, whose spread decays on its own.
+  //   vp(t) = sum of A/sqrt(1 + (w tau)^2) cos(w t + phase - atan(w tau))
+  real held[2], spread[2];
+  real tau[2], tau_spread[2];
+  real steady_re[2][MaxTones], steady_im[2][MaxTones];
+  real steady_now[2];
+
+  // The node voltage, with Cp settled, is a fixed mix of these
+  real gain_held[2], gain_spread[2], gain_input[2];
+
+  function real steady_at(int node, real t);
+    steady_at = 0.0;
+    for (int i = 0; i < tones; i++)
+      steady_at += steady_re[node][i] * $cos(omega[i] * t) - steady_im[node][i] * $sin(omega[i] * t);
+  endfunction
+
+  task set_lag(int node, real lag_tau);
+    real side, lag, gain, angle;
+    side = node ? -0.5 : 0.5;
+    tau[node] = lag_tau;
+    for (int i = 0; i < tones; i++) begin
+      lag = omega[i] * lag_tau;
+      gain = side * amplitude[i] / $sqrt(1.0 + lag * lag);
+      angle = phase[i] - $atan(lag);
+      steady_re[node][i] = gain * $cos(angle);
+      steady_im[node][i] = gain * $sin(angle);
+    end
+    steady_now[node] = steady_at(node, state_time);
+  endtask
+
+  // Held values back into the capacitors before the switches change
+  task release_node(int node);
+    int j, k;
+    real total;
+    j = node_cap[node][0];
+    k = node_cap[node][1];
+    total = c[j] + c[k];
+    case (node_count[node])
+      1: vc[j] = held[node];
+      2: begin
+        vc[j] = held[node] + spread[node] * c[k] / total;
+        vc[k] = held[node] - spread[node] * c[j] / total;
+      end
+      default: ;
+    endcase
+  endtask
+
+  // Switch state into time constants and held values. Both nodes always
+  // count the same switches, since each gate drives one switch on each.
+  task connect();
+    int j, k;
+    real rleg, cp, side, r0, r1, total, conductance;
+    for (int node = 0; node < 2; node++) node_count[node] = 0;
+    for (int index = 0; index < 4; index++)
+      if (closed[index]) begin
+        if (node_count[0] == 2)
+          $fatal(1, "punctra_model: three switches on one node at %g s, the model takes at most two", state_time);
+        if (closed[(index + 2) % 4])
+          $fatal(1, "punctra_model: phases %0d and %0d are both on at %g s, so a capacitor is on both nodes",
+                 index, (index + 2) % 4, state_time);
+        node_cap[0][node_count[0]] = index;
+        node_rsw[0][node_count[0]] = rsw_a[index];
+        node_cap[1][node_count[1]] = (index + 2) % 4;
+        node_rsw[1][node_count[1]] = rsw_b[index];
+        node_count[0]++;
+        node_count[1]++;
+      end
+
+    for (int node = 0; node < 2; node++) begin
+      rleg = node ? rleg_b : rleg_a;
+      cp = node ? cp_b : cp_a;
+      side = node ? -0.5 : 0.5;
+      j = node_cap[node][0];
+      k = node_cap[node][1];
+      r0 = node_rsw[node][0];
+      r1 = node_rsw[node][1];
+      spread[node] = 0.0;
+      tau_spread[node] = 0.0;
+      gain_spread[node] = 0.0;
+      case (node_count[node])
+        0: begin
+          held[node] = node ? vb : va;
+          set_lag(node, rleg * cp);
+          gain_held[node] = 1.0;
+          gain_input[node] = 0.0;
+        end
+        1: begin
+          held[node] = vc[j];
+          set_lag(node, (rleg + r0) * c[j] + rleg * cp);
+          conductance = 1.0 / rleg + 1.0 / r0;
+          gain_held[node] = 1.0 / (r0 * conductance);
+          gain_input[node] = side / (rleg * conductance);
+        end
+        2: begin
+          total = c[j] + c[k];
+          held[node] = (c[j] * vc[j] + c[k] * vc[k]) / total;
+          spread[node] = vc[j] - vc[k];
+          set_lag(node, (rleg + r0 * r1 / (r0 + r1)) * total + rleg * cp);
+          tau_spread[node] = (r0 + r1) * c[j] * c[k] / total;
+          conductance = 1.0 / rleg + 1.0 / r0 + 1.0 / r1;
+          gain_held[node] = (1.0 / r0 + 1.0 / r1) / conductance;
+          gain_spread[node] = (c[k] / r0 - c[j] / r1) / (total * conductance);
+          gain_input[node] = side / (rleg * conductance);
+        end
+      endcase
+    end
+  endtask
+
+  function real decay(real dt, real time_constant);
+    return time_constant > 0.0 ? $exp(-dt / time_constant) : 0.0;
+  endfunction
+
+  // v(t) = vp(t) + (v(now) - vp(now)) exp(-(t - now)/tau), exact for tones
+  task advance(real t);
+    real dt, re, im, next_a, next_b;
+    if (t <= state_time) return;
+    dt = t - state_time;
+    vin = 0.0;
+    next_a = 0.0;
+    next_b = 0.0;
+    for (int i = 0; i < tones; i++) begin
+      re = $cos(omega[i] * t);
+      im = $sin(omega[i] * t);
+      vin += tone_re[i] * re - tone_im[i] * im;
+      next_a += steady_re[0][i] * re - steady_im[0][i] * im;
+      next_b += steady_re[1][i] * re - steady_im[1][i] * im;
+    end
+
+    held[0] = next_a + (held[0] - steady_now[0]) * decay(dt, tau[0]);
+    held[1] = next_b + (held[1] - steady_now[1]) * decay(dt, tau[1]);
+    if (node_count[0] == 2) begin
+      spread[0] *= decay(dt, tau_spread[0]);
+      spread[1] *= decay(dt, tau_spread[1]);
+    end
+    steady_now[0] = next_a;
+    steady_now[1] = next_b;
+    va = gain_held[0] * held[0] + gain_spread[0] * spread[0] + gain_input[0] * vin;
+    vb = gain_held[1] * held[1] + gain_spread[1] * spread[1] + gain_input[1] * vin;
+    state_time = t;
+  endtask
+
+  // A closing switch first shares charge with the node,
+  // v = (C vc + Cp vnode)/(C + Cp)
+  task share(int cap, int node);
+    real cp, node_voltage;
+    cp = node ? cp_b : cp_a;
+    node_voltage = node ? vb : va;
+    vc[cap] = (c[cap] * vc[cap] + cp * node_voltage) / (c[cap] + cp);
+    if (node) vb = vc[cap];
+    else va = vc[cap];
+  endtask
+
+  // Switch events, openings first so that a handover at one instant is clean
+  task update_switches();
+    logic [3:0] next;
+    next = gate;
+    advance($realtime * 1e-9);
+    release_node(0);
+    release_node(1);
+    closed &= next;
+    for (int k = 0; k < 4; k++)
+      if (next[k] === 1'b1 && !closed[k]) begin
+        closed[k] = 1'b1;
+        share(k, 0);
+        share((k + 2) % 4, 1);
+      end
+    connect();
+    va = gain_held[0] * held[0] + gain_spread[0] * spread[0] + gain_input[0] * vin;
+    vb = gain_held[1] * held[1] + gain_spread[1] * spread[1] + gain_input[1] * vin;
+  endtask
+
+  // Gate edges delayed per phase, as transport delays so that long ones
+  // overlap the next phase
+  for (genvar k = 0; k < 4; k++) begin : phase_edges
+    always @(ph[k]) begin
+      if (ph[k] === 1'b1) gate[k] <= #(on_delay[k] * 1e9) 1'b1;
+      else if (ph[k] === 1'b0) gate[k] <= #(off_delay[k] * 1e9) 1'b0;
+    end
+  end
+
+  always @(gate) if (ready) update_switches();
+
+  // Samples
+  initial begin
+    string out_path;
+    real t;
+    read_parameters();
+
+    // Nodes start in their steady response with every switch open
+    vin = 0.0;
+    for (int i = 0; i < tones; i++) begin
+      omega[i] = 2.0 * Pi * frequency[i];
+      tone_re[i] = amplitude[i] * $cos(phase[i]);
+      tone_im[i] = amplitude[i] * $sin(phase[i]);
+      vin += tone_re[i];
+    end
+    connect();
+    va = steady_now[0];
+    vb = steady_now[1];
+    held[0] = va;
+    held[1] = vb;
+    ready = 1;
+
+    if ($value$plusargs("model_out=%s", out_path)) begin
+      out = $fopen(out_path, "w");
+      if (out == 0) $fatal(1, "punctra_model: cannot write %s", out_path);
+      $fdisplay(out, "time va vb vin");
+    end
+
+    for (int n = 0;; n++) begin
+      t = sample_start + n * sample_step;
+      if (t > stop + 1e-6 * sample_step) break;
+
+      // Samples keep their exact time, the simulator rounds to 1 fs
+      if (t * 1e9 > $realtime) #(t * 1e9 - $realtime);
+      advance(t);
+      if (out != 0) $fdisplay(out, "%.12e %.12e %.12e %.12e", t, va, vb, vin);
+      ->sampled;
+    end
+
+    if (stop * 1e9 > $realtime) #(stop * 1e9 - $realtime);
+    if (out != 0) $fclose(out);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,266 @@
+# Tests of the real-number model and its Tcl driver
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path [file join $root tcl]
+package require punctra
+
+source [file join [file dirname [file normalize [info script]]] near.tcl]
+
+set pi [expr {acos(-1.0)}]
+set f0 4e6
+set vvp [file join $root build model punctra_model_tb.vvp]
+set scratch [makeDirectory model_test_runs]
+
+# A missing iverilog or vvp fails the build test and every run after it
+set build [list [catch {exec make -C $root --no-print-directory model 2>@1} message] $message]
+
+# Equal parts with R C = 1/(pi 80 kHz) for the loop R = 2 (Rleg + Rsw)
+proc ideal {{rsw 1e-3} {cp 0.0} {c 60e-12}} {
+    set loop [expr {1.0 / ($::pi * 80e3 * 60e-12)}]
+    set parameters [dict create rleg_a [expr {$loop / 2 - $rsw}] rleg_b [expr {$loop / 2 - $rsw}] cp_a $cp cp_b $cp]
+    foreach k {0 1 2 3} {
+        dict set parameters rsw_a$k $rsw
+        dict set parameters rsw_b$k $rsw
+        dict set parameters c$k $c
+        dict set parameters on$k 0.0
+        dict set parameters off$k 0.0
+    }
+    return $parameters
+}
+
+proc with {parameters args} {
+    foreach {key value} $args {
+        dict set parameters $key $value
+    }
+    return $parameters
+}
+
+proc short_run {parameters args} {
+    set run [with $parameters vc0 0.0 vc1 0.0 vc2 0.0 vc3 0.0 sample_start 0.0 sample_step 1e-9 stop 1e-6 tones {0.1 4e6 0}]
+    return [with $run {*}$args]
+}
+
+# Bandwidth searches are reused between tests
+proc band {label parameters} {
+    global vvp scratch f0 bands
+    if {![info exists bands($label)]} {
+        set bands($label) [punctra::model_bandwidth $vvp $parameters $scratch band_$label $f0]
+    }
+    return $bands($label)
+}
+
+# Output at f0 - 20 kHz over the output at f0 + 20 kHz for an input at
+# f0 + 20 kHz. A 50 us window holds whole periods of both.
+proc image_db {name parameters} {
+    global vvp scratch f0
+    lassign [punctra::model_outputs $vvp $parameters $scratch $name $f0 [list 0.1 [expr {$f0 + 20e3}] 0.0] \
+        20e-6 50e-6 [list [expr {$f0 + 20e3}] [expr {$f0 - 20e3}]]] tone image
+    return [expr {20.0 * log10([dict get $image amplitude] / [dict get $tone amplitude])}]
+}
+
+# Image of an overlap OVERLAP long at one phase boundary, worked out by hand
+# from the envelope. Each overlap moves e = OVERLAP/(2 Rsw C) of the
+# difference between the two neighbouring capacitors once a period, on a and
+# on b. Projected on the envelope U of the capacitor pattern at f0 this adds
+# -(e/T)(U + U*) to dU/dt = (X - U)/RC, and U* carries the tone at
+# f0 + df over to f0 - df. The image over the tone is then
+# a/|1 + a - j 2 pi df RC| with a = e RC/T.
+proc overlap_image_db {overlap rsw c offset} {
+    global pi f0
+    set tau [expr {1.0 / ($pi * 80e3)}]
+    set a [expr {$overlap / (2.0 * $rsw * $c) * $f0 * $tau}]
+    return [expr {20.0 * log10($a / hypot(1.0 + $a, 2.0 * $pi * $offset * $tau))}]
+}
+
+test model-1.1 {make model builds the simulation} -body {
+    list [lindex $build 0] [file isfile $vvp]
+} -result {0 1}
+
+# Output table
+test model-1.2 {samples on the grid with the input as a cosine in degrees} -body {
+    set data [punctra::model_run $vvp [short_run [ideal] tones {0.1 4.02e6 30.0}] $scratch table $f0]
+    set worst 0.0
+    foreach t [dict get $data time] v [dict get $data vin] {
+        set worst [expr {max($worst, abs($v - 0.1 * cos(2.0 * $pi * 4.02e6 * $t + $pi / 6.0)))}]
+    }
+    list [lsort [dict keys $data]] [llength [dict get $data time]] [lindex [dict get $data time] 0] \
+        [lindex [dict get $data time] end] [expr {$worst < 1e-12}]
+} -result {{time va vb vin} 1001 0.000000000000e+00 1.000000000000e-06 1}
+
+# With no input the nodes show the capacitors as they are switched, each
+# decayed through Rleg + Rsw for as long as it has been on. Samples fall in
+# the middle of each phase after the first edge at 5 ns.
+test model-1.3 {phase k connects capacitor k to a and capacitor k+2 to b} -body {
+    set run [short_run [ideal] vc0 0.01 vc1 0.02 vc2 0.03 vc3 0.04 tones {0.0 4e6 0.0} \
+        sample_start 36.25e-9 sample_step 62.5e-9 stop 240e-9]
+    set data [punctra::model_run $vvp $run $scratch mapping $f0]
+    concat [dict get $data va] [dict get $data vb]
+} -match near -result [apply {{} {
+    set tau [expr {1.0 / (2.0 * $::pi * 80e3)}]
+    set result {}
+    foreach start {0.01 0.02 0.03 0.04 0.03 0.04 0.01 0.02} on {31.25 31.25 93.75 93.75 31.25 31.25 93.75 93.75} {
+        lappend result [expr {$start * exp(-$on * 1e-9 / $tau)}] 1e-7
+    }
+    return $result
+}}]
+
+test model-1.4 {the nodes follow the input before the first edge} -body {
+    set data [punctra::model_run $vvp [short_run [ideal] vc0 0.01 vc2 0.03 stop 4e-9] $scratch before $f0]
+    set worst 0.0
+    foreach a [dict get $data va] b [dict get $data vb] v [dict get $data vin] {
+        set worst [expr {max($worst, abs($a - $v / 2), abs($b + $v / 2))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+# Known answers of the ideal model: G0/(1 + j 2 pi (f - f0) RC) gives
+# -1.8242 dB at f0 and -4.8345 dB at f0 +- 40 kHz
+proc ideal_gains {parameters name} {
+    global vvp scratch f0
+    punctra::model_gains $vvp $parameters $scratch $name $f0 \
+        [list 0.05 [expr {$f0 - 40e3}] 0.0 0.05 $f0 0.0 0.05 [expr {$f0 + 40e3}] 0.0] 12e-6 25e-6
+}
+
+test model-2.1 {ideal model against the closed form near f0} -body {
+    ideal_gains [ideal] gains
+} -match near -result {-4.8345 0.1 -1.8242 0.1 -4.8345 0.1}
+
+test model-2.2 {a factor of two in C leaves the tolerance of 2.1} -body {
+    set gains [ideal_gains [ideal 1e-3 0.0 120e-12] gains_double_c]
+    near {-4.8345 0.1 -1.8242 0.1 -4.8345 0.1} $gains
+} -result 0
+
+# A start from half the loop RC, or from cap_steady_state's sine phase taken
+# for a cosine, leaves the gain 0.4 dB or more off at first
+test model-2.3 {the run starts near its steady state} -body {
+    set tones [list 0.1 [expr {$f0 + 40e3}] 0.0]
+    set start [punctra::model_gains $vvp [ideal] $scratch start $f0 $tones 0.0 25e-6]
+    set settled [punctra::model_gains $vvp [ideal] $scratch settled $f0 $tones 32e-6 25e-6]
+    expr {abs($start - $settled) < 0.02}
+} -result 1
+
+test model-2.4 {ideal model is 80 kHz wide and peaks at G0 near f0} -body {
+    set band [band ideal [ideal]]
+    list [dict get $band bandwidth] [dict get $band peak_db] [dict get $band centre]
+} -match near -result {80e3 800 -1.8242 0.1 4e6 1e3}
+
+test model-2.5 {the search takes at most eight runs} -body {
+    expr {[dict get [band ideal [ideal]] runs] <= 8}
+} -result 1
+
+# Sharing with Cp widens the band by 1 + s and moves the centre down by
+# s/(2 pi RC), s = 2 R Cp f0 = 0.0743 here
+test model-3.1 {140 fF of Cp against the closed form} -body {
+    set plain [band ideal [ideal]]
+    set shared [band cp [ideal 1e-3 140e-15]]
+    set loop [expr {1.0 / ($pi * 80e3 * 60e-12)}]
+    set share [punctra::sharing $loop 140e-15 $f0]
+    set shift [expr {[dict get $plain centre] - [dict get $shared centre]}]
+    list [expr {[dict get $shared bandwidth] / [dict get $plain bandwidth] / (1.0 + $share)}] \
+        [expr {$shift / ($share * 80e3 / 2.0)}]
+} -match near -result {1.0 0.01 1.0 0.1}
+
+# Image at f0 - 20 kHz for an input at f0 + 20 kHz, Rsw = 140 Ohm, Cp = 0
+test model-4.1 {equal parts give no image} -body {
+    expr {[image_db image_equal [ideal 140]] < -80.0}
+} -result 1
+
+test model-4.2 {10 ps of overlap from phase 0 to 1, by hand -41.51 dB} -body {
+    set ::image10 [image_db image_10ps [with [ideal 140] off0 10e-12]]
+    list $::image10 [overlap_image_db 10e-12 140 60e-12 20e3]
+} -match near -result {-41.51 0.5 -41.51 0.01}
+
+test model-4.3 {20 ps of overlap, by hand -35.55 dB, more than 10 ps} -body {
+    set image20 [image_db image_20ps [with [ideal 140] off0 20e-12]]
+    list $image20 [overlap_image_db 20e-12 140 60e-12 20e3] [expr {$image20 > $::image10 + 5.0}]
+} -match near -result {-35.55 0.5 -35.55 0.01 1 0}
+
+# The same 200 ps either as a gap (phase 1 on late) or, with the edges
+# swapped, as an overlap (phase 0 off late), by hand -16.66 dB
+test model-4.4 {a swapped edge turns a gap into an overlap} -body {
+    set gap [image_db image_gap [with [ideal 140] on1 200e-12]]
+    set overlap [image_db image_swapped [with [ideal 140] off0 200e-12]]
+    list [expr {$gap < -60.0}] $overlap
+} -match near -result {1 0 -16.66 0.5}
+
+# Bad input
+test model-5.1 {a missing parameter fails the run} -body {
+    punctra::model_run $vvp [dict remove [short_run [ideal]] cp_b] $scratch missing $f0
+} -returnCodes error -result {model parameter cp_b is missing}
+
+test model-5.2 {a garbled value fails the run} -body {
+    punctra::model_run $vvp [short_run [ideal] c0 60p] $scratch garbled $f0
+} -returnCodes error -result {c0 must be a finite number, got "60p"}
+
+test model-5.3 {an unknown parameter fails the run} -body {
+    punctra::model_run $vvp [short_run [ideal] cp_c 1e-15] $scratch unknown $f0
+} -returnCodes error -result {unknown model parameter "cp_c"}
+
+test model-5.4 {tones must come in triples} -body {
+    punctra::model_run $vvp [short_run [ideal] tones {0.1 4e6}] $scratch triples $f0
+} -returnCodes error -match glob -result {tones must be triples*}
+
+test model-5.5 {a value the model refuses fails the run} -body {
+    punctra::model_run $vvp [short_run [ideal] c2 -60e-12] $scratch negative $f0
+} -returnCodes error -match glob -result {*FATAL*c2 must be positive*}
+
+# Parameter files changed by hand after model_write
+proc plain_file {name} {
+    global scratch
+    return [punctra::model_write [file join $scratch $name.params] [short_run [ideal]]]
+}
+
+proc edited_file {name pattern replacement} {
+    set path [plain_file $name]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line $pattern $text $replacement text] != 1} {
+        error "no line matches $pattern"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test model-5.6 {a garbled line in the file fails the run} -body {
+    set path [edited_file garbled_line {^c1 .*$} {c1 60p}]
+    punctra::model_simulate $vvp $path [file join $scratch garbled_line.txt] $f0
+} -returnCodes error -match glob -result {*FATAL*"60p" is not a number*}
+
+test model-5.7 {a line missing from the file fails the run} -body {
+    set path [edited_file missing_line {^off2 .*\n} {}]
+    punctra::model_simulate $vvp $path [file join $scratch missing_line.txt] $f0
+} -returnCodes error -match glob -result {*FATAL*lacks parameter off2*}
+
+test model-5.8 {a value given twice fails the run} -body {
+    set path [edited_file twice {^(rsw_b3 .*)$} "\\1\nrsw_b3 150"]
+    punctra::model_simulate $vvp $path [file join $scratch twice.txt] $f0
+} -returnCodes error -match glob -result {*FATAL*rsw_b3 is given twice*}
+
+test model-5.9 {a comment and a blank line are read} -body {
+    set path [edited_file comment {^(cp_a .*)$} "\\1  # node a\n\n# end of parts"]
+    llength [dict get [punctra::model_simulate $vvp $path [file join $scratch comment.txt] $f0] time]
+} -result 1001
+
+test model-5.10 {a missing parameter file fails the run} -body {
+    punctra::model_simulate $vvp [file join $scratch none.params] [file join $scratch none.txt] $f0
+} -returnCodes error -match glob -result {*none.params is missing}
+
+test model-5.11 {the model itself stops on a missing file} -body {
+    list [catch {exec vvp -n $vvp +model_params=[file join $scratch none.params] +f0=$f0 2>@1} output] \
+        [string match {*FATAL*cannot open parameter file*} $output]
+} -result {1 1}
+
+test model-5.12 {the testbench stops without a clock frequency} -body {
+    set path [plain_file no_clock]
+    list [catch {exec vvp -n $vvp +model_params=$path 2>@1} output] [string match {*FATAL*+f0=VALUE*} $output]
+} -result {1 1}
+
+test model-5.13 {a missing simulation fails the run} -body {
+    punctra::model_run [file join $scratch none.vvp] [short_run [ideal]] $scratch no_vvp $f0
+} -returnCodes error -match glob -result {*none.vvp is missing*}
+
+cleanupTests
