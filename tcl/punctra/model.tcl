@@ -13,10 +13,15 @@ namespace eval ::punctra {
     variable model_first_edge 5e-9
     variable model_samples_per_period 64
 
+    # The sampling offsets every gain near f0 alike, by 0.004 dB at 64 points
+    # and 0.013 dB at 32, so the bandwidth search takes 32 and loses under 5 Hz
+    variable model_search_samples_per_period 32
+
     # Bandwidth search: settling in loop time constants RC, the shortest DFT
-    # window, and the secant step (Hz) below which a -3 dB point is taken
+    # window in periods of f0, and the secant step (Hz) below which a -3 dB
+    # point is taken
     variable model_settle_constants 3.0
-    variable model_min_window 12.5e-6
+    variable model_min_periods 50
     variable model_edge_tolerance 10.0
 }
 
@@ -165,11 +170,37 @@ proc ::punctra::model_start {parameters f0 tones} {
     return $start
 }
 
+# The staircase of the switch nodes puts products at even multiples of f0
+# from each tone, which a window of whole tone periods does not null unless
+# the tone lies on a grid of f0. We therefore read the tone four times, an
+# eighth of a period of f0 apart, and average the phasors, which cancels the
+# products 2, 4 and 6 times f0 away. The data must reach 3/(8 f0) past the
+# window.
+proc ::punctra::model_read {times values freq start periods f0} {
+    variable pi
+    require_positive F0 $f0
+    set real 0.0
+    set imaginary 0.0
+    foreach k {0 1 2 3} {
+        set read [tone $times $values $freq [expr {$start + 0.125 * $k / $f0}] $periods]
+        set angle [expr {[dict get $read phase] * $pi / 180.0}]
+        set real [expr {$real + 0.25 * [dict get $read amplitude] * cos($angle)}]
+        set imaginary [expr {$imaginary + 0.25 * [dict get $read amplitude] * sin($angle)}]
+    }
+    return [dict create \
+        amplitude [expr {hypot($real, $imaginary)}] \
+        phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]]
+}
+
 # Output va - vb at FREQS (amplitude in V and phase in degrees of each) for
 # the input TONES, read over whole periods of each frequency in the window
-proc ::punctra::model_outputs {vvp parameters dir name f0 tones settle window freqs} {
+proc ::punctra::model_outputs {vvp parameters dir name f0 tones settle window freqs {samples ""}} {
     variable model_samples_per_period
     variable model_first_edge
+    if {$samples eq ""} {
+        set samples $model_samples_per_period
+    }
+    require_count SAMPLES $samples
     require_positive F0 $f0
     require_number SETTLE $settle
     if {$settle < 0} {
@@ -187,12 +218,12 @@ proc ::punctra::model_outputs {vvp parameters dir name f0 tones settle window fr
     dict set run tones $tones
 
     # Samples fall halfway between clock edges from the first edge after
-    # SETTLE, so that every run meets the staircase of the switch nodes alike
-    set step [expr {1.0 / ($model_samples_per_period * $f0)}]
+    # SETTLE, so that every run meets the staircase alike
+    set step [expr {1.0 / ($samples * $f0)}]
     set start [expr {$model_first_edge + (ceil(($settle - $model_first_edge) / $step) + 0.5) * $step}]
     dict set run sample_start $start
     dict set run sample_step $step
-    dict set run stop [expr {$start + ceil($window / $step - 1e-6) * $step}]
+    dict set run stop [expr {$start + ceil(($window + 0.375 / $f0) / $step - 1e-6) * $step}]
     set data [model_run $vvp $run $dir $name $f0]
 
     set times [dict get $data time]
@@ -203,13 +234,13 @@ proc ::punctra::model_outputs {vvp parameters dir name f0 tones settle window fr
         if {$periods < 1} {
             error "a window of $window s holds no whole period of $freq Hz"
         }
-        lappend results [tone $times $output $freq $start $periods]
+        lappend results [model_read $times $output $freq $start $periods $f0]
     }
     return $results
 }
 
 # Gain in dB of va - vb over each input tone
-proc ::punctra::model_gains {vvp parameters dir name f0 tones settle window} {
+proc ::punctra::model_gains {vvp parameters dir name f0 tones settle window {samples ""}} {
     if {[llength $tones] == 0 || [llength $tones] % 3 != 0} {
         error "tones must be triples of amplitude, frequency and phase, got \"$tones\""
     }
@@ -218,7 +249,7 @@ proc ::punctra::model_gains {vvp parameters dir name f0 tones settle window} {
         require_positive "tone amplitude" [expr {abs([require_number "tone amplitude" $amplitude])}]
         lappend freqs $frequency
     }
-    set outputs [model_outputs $vvp $parameters $dir $name $f0 $tones $settle $window $freqs]
+    set outputs [model_outputs $vvp $parameters $dir $name $f0 $tones $settle $window $freqs $samples]
     set gains {}
     foreach {amplitude frequency phase} $tones output $outputs {
         lappend gains [db [expr {[dict get $output amplitude] / abs($amplitude)}]]
@@ -226,24 +257,34 @@ proc ::punctra::model_gains {vvp parameters dir name f0 tones settle window} {
     return $gains
 }
 
-# Gain in dB of a single tone at FREQ. The window holds whole periods of the
-# tone and, where that costs at most one more shortest window, a whole number
-# of beats between the tone and its image at 2 f0 - FREQ. The image and the
-# staircase products at FREQ +- 4 f0 then fall on zeros of the DFT.
-proc ::punctra::model_tone_gain {vvp parameters dir name f0 freq settle} {
-    variable model_min_window
+# Whole periods of a single tone at FREQ for its DFT window, at least
+# model_min_periods periods of f0 long. The count is taken nearest to the
+# first whole number of beats between the tone and its image at 2 f0 - FREQ,
+# where mismatch puts an output, so that the image falls near a zero of the
+# DFT. Near f0 a beat is too long for this and the image lies in band anyway.
+proc ::punctra::model_periods {f0 freq} {
+    variable model_min_periods
+    require_positive F0 $f0
     require_positive FREQ $freq
-    set offset [expr {abs($freq - $f0)}]
-    set window $model_min_window
-    if {$offset > 0} {
-        set beats [expr {max(1, round(2.0 * $offset * $model_min_window))}]
-        set coherent [expr {$beats / (2.0 * $offset)}]
-        if {$coherent <= 2.0 * $model_min_window} {
-            set window $coherent
-        }
+    set first [expr {int(ceil($model_min_periods * $freq / $f0 - 1e-9))}]
+    set beatsPerPeriod [expr {2.0 * abs($freq - $f0) / $freq}]
+    if {$beatsPerPeriod == 0} {
+        return $first
     }
-    set window [expr {max(1, round($window * $freq)) / double($freq)}]
-    return [lindex [model_gains $vvp $parameters $dir $name $f0 [list 0.1 $freq 0.0] $settle $window] 0]
+    set beats [expr {max(1, int(ceil($first * $beatsPerPeriod - 0.5 * $beatsPerPeriod)))}]
+    set periods [expr {max($first, round($beats / $beatsPerPeriod))}]
+    if {$periods > 2 * $first} {
+        return $first
+    }
+    return $periods
+}
+
+# Gain in dB of a single tone at FREQ, read over PERIODS of its periods
+proc ::punctra::model_tone_gain {vvp parameters dir name f0 freq settle periods {samples ""}} {
+    require_positive FREQ $freq
+    require_count PERIODS $periods
+    set window [expr {$periods / double($freq)}]
+    return [lindex [model_gains $vvp $parameters $dir $name $f0 [list 0.1 $freq 0.0] $settle $window $samples] 0]
 }
 
 # Centre, peak and -3 dB points of the model. One run of three coherent tones
@@ -252,6 +293,8 @@ proc ::punctra::model_tone_gain {vvp parameters dir name f0 freq settle} {
 proc ::punctra::model_bandwidth {vvp parameters dir name f0} {
     variable model_settle_constants
     variable model_edge_tolerance
+    variable model_search_samples_per_period
+    set samples $model_search_samples_per_period
     require_positive F0 $f0
     set closed [model_closed_form $parameters $f0]
     set settle [expr {$model_settle_constants * [dict get $closed tau]}]
@@ -265,19 +308,22 @@ proc ::punctra::model_bandwidth {vvp parameters dir name f0} {
     foreach freq $freqs {
         lappend tones 0.05 $freq 0.0
     }
-    set fit [resonance_fit $freqs [model_gains $vvp $parameters $dir ${name}_fit $f0 $tones $settle $window]]
+    set fit [resonance_fit $freqs [model_gains $vvp $parameters $dir ${name}_fit $f0 $tones $settle $window $samples]]
     set centre [dict get $fit centre]
     set width [dict get $fit bandwidth]
     set runs 1
 
-    set peak [model_tone_gain $vvp $parameters $dir ${name}_peak $f0 $centre $settle]
+    set peak [model_tone_gain $vvp $parameters $dir ${name}_peak $f0 $centre $settle [model_periods $f0 $centre] $samples]
     set target [expr {$peak + 10.0 * log10(0.5)}]
     incr runs
 
-    # The first step takes its slope from the fit
+    # The first step takes its slope from the fit. The window keeps its
+    # count of periods through the search, so that its leakage changes
+    # smoothly with the frequency and cannot stall the secant.
     set edges {}
     foreach side {-1 1} label {lower upper} {
         set x [expr {$centre + 0.5 * $side * $width}]
+        set periods [model_periods $f0 $x]
         set u [expr {2.0 * ($x - $centre) / $width}]
         set slope [expr {-40.0 / log(10.0) * $u / ((1.0 + $u * $u) * $width)}]
         set previous {}
@@ -285,7 +331,7 @@ proc ::punctra::model_bandwidth {vvp parameters dir name f0} {
             if {$step > 8} {
                 error "model run $name: no $label -3 dB point found near $x Hz in 8 runs"
             }
-            set residual [expr {[model_tone_gain $vvp $parameters $dir ${name}_${label}_$step $f0 $x $settle] - $target}]
+            set residual [expr {[model_tone_gain $vvp $parameters $dir ${name}_${label}_$step $f0 $x $settle $periods $samples] - $target}]
             incr runs
             if {[llength $previous] > 0} {
                 lassign $previous lastX lastResidual

@@ -184,6 +184,60 @@ test model-4.4 {a swapped edge turns a gap into an overlap} -body {
     list [expr {$gap < -60.0}] $overlap
 } -match near -result {1 0 -16.66 0.5}
 
+# Reading of a tone beside staircase products. The tone is 0.07 V at
+# f0 + 2.5 kHz and 30 degrees, with products of 20 mV at 3 f0 - 2.5 kHz and
+# 10 mV at 5 f0 + 2.5 kHz, sampled 64 times a period of f0 for 15 us.
+proc staircase_products {} {
+    global pi f0
+    set offset 2.5e3
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 64 * 60} {incr i} {
+        set t [expr {($i + 0.5) / (64.0 * $f0)}]
+        lappend times $t
+        lappend values [expr {0.07 * cos(2.0 * $pi * ($f0 + $offset) * $t + $pi / 6.0)
+            + 0.02 * cos(2.0 * $pi * (3.0 * $f0 - $offset) * $t + 1.0)
+            + 0.01 * cos(2.0 * $pi * (5.0 * $f0 + $offset) * $t - 0.5)}]
+    }
+    return [list $times $values]
+}
+
+proc reading {result} {
+    list [dict get $result amplitude] [dict get $result phase]
+}
+
+test model-6.1 {four reads cancel the staircase products} -body {
+    lassign [staircase_products] times values
+    reading [punctra::model_read $times $values [expr {$f0 + 2.5e3}] [lindex $times 0] 50 $f0]
+} -match near -result {0.07 1e-6 30.0 1e-3}
+
+test model-6.2 {one read alone misses by more than the tolerance of 6.1} -body {
+    lassign [staircase_products] times values
+    near {0.07 1e-6 30.0 1e-3} [reading [punctra::tone $times $values [expr {$f0 + 2.5e3}] [lindex $times 0] 50]]
+} -result 0
+
+test model-6.3 {the four reads need data 3/(8 f0) past the window} -body {
+    lassign [staircase_products] times values
+    punctra::model_read $times $values [expr {$f0 + 2.5e3}] [lindex $times 0] 60 $f0
+} -returnCodes error -match glob -result {window * reaches outside the data*}
+
+test model-6.4 {a garbled sample fails the read} -body {
+    lassign [staircase_products] times values
+    punctra::model_read $times [lreplace $values 7 7 0.01x] [expr {$f0 + 2.5e3}] [lindex $times 0] 50 $f0
+} -returnCodes error -result {signal value must be a finite number, got "0.01x"}
+
+# Windows of single tones: at least 50 periods of f0, the first whole beat
+# with the image where that is at most twice as long
+test model-6.5 {window lengths in tone periods} -body {
+    list [punctra::model_periods 4e6 4.04e6] [punctra::model_periods 4e6 3.96e6] \
+        [punctra::model_periods 4e6 4.03e6] [punctra::model_periods 4e6 4e6] \
+        [punctra::model_periods 4e6 4.0005e6] [punctra::model_periods 1e6 1.04e6]
+} -result {51 50 67 50 51 52}
+
+test model-6.6 {a window needs a positive f0} -body {
+    punctra::model_periods 0 4e6
+} -returnCodes error -result {F0 must be positive, got 0}
+
 # Bad input
 test model-5.1 {a missing parameter fails the run} -body {
     punctra::model_run $vvp [dict remove [short_run [ideal]] cp_b] $scratch missing $f0
