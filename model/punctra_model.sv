@@ -396,7 +396,7 @@ module punctra_model (
       t = sample_start + n * sample_step;
       if (t > stop + 1e-6 * sample_step) break;
 
-      // Samples keep their exact time, the simulator rounds to 1 fs
+      // Samples keep their exact time while the simulator rounds to 1 fs
       if (t * 1e9 > $realtime) #(t * 1e9 - $realtime);
       advance(t);
       if (out != 0) $fdisplay(out, "%.12e %.12e %.12e %.12e", t, va, vb, vin);

@@ -1,6 +1,6 @@
 `timescale 1ns / 1fs
 
-// Top of the model benches: the RTL phase generator drives the model
+// Top of the model benches, with the RTL phase generator driving the model
 module punctra_model_tb;
 
   localparam real FirstEdge = 5e-9;
