@@ -279,17 +279,19 @@ proc ::punctra::model_periods {f0 freq} {
     return $periods
 }
 
-# Gain in dB of a single tone at FREQ, read over PERIODS of its periods
-proc ::punctra::model_tone_gain {vvp parameters dir name f0 freq settle periods {samples ""}} {
+# Gain in dB of a single tone at FREQ and PHASE (degrees), read over PERIODS
+# of its periods
+proc ::punctra::model_tone_gain {vvp parameters dir name f0 freq settle periods {samples ""} {phase 0.0}} {
     require_positive FREQ $freq
     require_count PERIODS $periods
     set window [expr {$periods / double($freq)}]
-    return [lindex [model_gains $vvp $parameters $dir $name $f0 [list 0.1 $freq 0.0] $settle $window $samples] 0]
+    return [lindex [model_gains $vvp $parameters $dir $name $f0 [list 0.1 $freq $phase] $settle $window $samples] 0]
 }
 
 # Centre, peak and -3 dB points of the model. One run of three coherent tones
-# gives a first fit, one tone at the fitted centre gives the peak, and each
-# -3 dB point is found by secant steps on single tones, usually in two runs.
+# gives a first fit, two runs of one tone at the fitted centre give the peak,
+# and each -3 dB point is found by secant steps on single tones, usually in
+# two runs.
 proc ::punctra::model_bandwidth {vvp parameters dir name f0} {
     variable model_settle_constants
     variable model_edge_tolerance
@@ -313,9 +315,19 @@ proc ::punctra::model_bandwidth {vvp parameters dir name f0} {
     set width [dict get $fit bandwidth]
     set runs 1
 
-    set peak [model_tone_gain $vvp $parameters $dir ${name}_peak $f0 $centre $settle [model_periods $f0 $centre] $samples]
+    # Near the centre a tone and its image at 2 f0 - f share one DFT bin, and
+    # with mismatch their sum depends on the input phase. The peak is the
+    # mean power of two runs a quarter period apart in phase, in which the
+    # image adds with opposite signs.
+    set power 0.0
+    foreach phase {0.0 90.0} {
+        set gain [model_tone_gain $vvp $parameters $dir ${name}_peak[expr {int($phase)}] $f0 $centre $settle \
+            [model_periods $f0 $centre] $samples $phase]
+        set power [expr {$power + 0.5 * 10.0 ** ($gain / 10.0)}]
+        incr runs
+    }
+    set peak [expr {10.0 * log10($power)}]
     set target [expr {$peak + 10.0 * log10(0.5)}]
-    incr runs
 
     # The first step takes its slope from the fit. The window keeps its
     # count of periods through the search, so that its leakage changes

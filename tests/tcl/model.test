@@ -161,6 +161,17 @@ test model-3.1 {140 fF of Cp against the closed form} -body {
         [expr {$shift / ($share * 80e3 / 2.0)}]
 } -match near -result {1.0 0.01 1.0 0.1}
 
+# The same envelope estimate widens the band by a = e RC/T, 0.95% for
+# 10 ps at one boundary. Near the centre the image shares the bin of the
+# tone there, and a peak read at one input phase alone would put the band
+# 2.7% wider.
+test model-3.2 {10 ps of overlap at one boundary widens the band by 0.95%} -body {
+    set plain [band equal [ideal 140]]
+    set overlap [band overlap [with [ideal 140] off0 10e-12]]
+    set a [expr {10e-12 / (2.0 * 140 * 60e-12) * $f0 / ($pi * 80e3)}]
+    list $a [expr {[dict get $overlap bandwidth] / [dict get $plain bandwidth] - 1.0}]
+} -match near -result {0.0095 1e-4 0.0095 0.002}
+
 # Image at f0 - 20 kHz for an input at f0 + 20 kHz, Rsw = 140 Ohm, Cp = 0
 test model-4.1 {equal parts give no image} -body {
     expr {[image_db image_equal [ideal 140]] < -80.0}
