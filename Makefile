@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors crossings powerup
+.PHONY: all netlists rtl layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors crossings powerup routed-delays
 
 all: netlists rtl layout
 
@@ -80,3 +80,12 @@ crossings: all
 powerup: all
 	signoff sim signoff/punctra.toml powerup --corner slow_cold --samples 0 \
 	  --out $(BUILD)/signoff/powerup
+
+# Routed arrivals of the phases for the model, from the stock flow (about a
+# minute). Commit model/routed_delays.params after the RTL or the flow setup
+# changes, because logic_flow fails once its arrivals drift from the file.
+routed-delays:
+	@mkdir -p $(BUILD)/routed_delays model
+	SIGNOFF_DIR=$(abspath $(BUILD)/routed_delays) tclsh benches/logic_flow.tcl -write model/routed_delays.params \
+	  >$(BUILD)/routed_delays/bench.log 2>&1 || { cat $(BUILD)/routed_delays/bench.log; exit 1; }
+	@cat $(BUILD)/routed_delays/bench.log

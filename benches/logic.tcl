@@ -1,0 +1,93 @@
+# Runs and figures shared by the phase generator's benches
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+namespace eval ::logic {
+    variable root $::root
+}
+
+proc ::logic::rundir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        error "SIGNOFF_DIR is not set: run this bench through signoff"
+    }
+    set dir [file normalize $::env(SIGNOFF_DIR)]
+    file mkdir $dir
+    return $dir
+}
+
+proc ::logic::read_file {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc ::logic::write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# Runs a command with its output in LOG. A non-zero exit, a kill or a
+# missing program is an error that names the log.
+proc ::logic::run {log args} {
+    set status [catch {exec {*}$args >$log 2>@1} message options]
+    if {$status != 0} {
+        set tail [lrange [split [string trimright [read_file $log]] \n] end-15 end]
+        error "[file tail [lindex $args 0]] failed ($message), see $log:\n[join $tail \n]"
+    }
+}
+
+# "name = number" lines of a text, as a dict
+proc ::logic::figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc ::logic::figure {figures name {source "the run"}} {
+    if {![dict exists $figures $name]} {
+        error "$source printed no $name"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value]} {
+        error "$source printed $name = $value, not a number"
+    }
+    return $value
+}
+
+# Figures of a simulation log. The run must reach $finish, and a line that is
+# neither a figure nor a "miss:" report stops the bench, so nothing the
+# simulator says goes unread.
+proc ::logic::sim_figures {log} {
+    set text [read_file $log]
+    set finished 0
+    foreach line [split [string trimright $text] \n] {
+        if {[regexp {^\s*\w+ = \S+\s*$} $line] || [string match "miss: *" $line]} {
+            continue
+        }
+        if {[regexp {: \$finish called at } $line]} {
+            set finished 1
+            continue
+        }
+        error "unparsed line in $log: $line"
+    }
+    if {!$finished} {
+        error "the simulation in $log did not reach \$finish"
+    }
+    return [figures $text]
+}
+
+# Process times of the children that have ended, from /proc
+proc ::logic::children_cpu {} {
+    # cutime and cstime after the parenthesised name, in clock ticks
+    set text [read_file /proc/self/stat]
+    set rest [string range $text [expr {[string last ")" $text] + 2}] end]
+    set fields [split $rest " "]
+    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
+    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
+}

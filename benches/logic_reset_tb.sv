@@ -1,0 +1,76 @@
+`timescale 1ns / 1ps
+
+// Reset test of the phase generator in Icarus. Every x or z bit of ph is
+// counted from the first reset edge on, through release and the cycles after.
+module logic_reset_tb;
+
+  localparam real Period = 62.5;
+  localparam int PowerUpCycles = 8;
+  localparam int RunCycles = 40;
+  localparam int ResetCycles = 3;
+
+  logic clk4 = 1'b0;
+  logic rst_n = 1'b1;
+  logic [3:0] ph;
+  logic watching = 1'b0;
+  int unknown_outputs = 0;
+  int samples = 0;
+  int checked_cycles = 0;
+
+  punctra_phasegen dut (
+      .clk4(clk4),
+      .rst_n(rst_n),
+      .ph(ph)
+  );
+
+  always #(Period / 2) clk4 = ~clk4;
+
+  task automatic sample();
+    for (int i = 0; i < 4; i++) begin
+      if (ph[i] === 1'bx || ph[i] === 1'bz) unknown_outputs++;
+    end
+    samples++;
+  endtask
+
+  // sample in the middle of each cycle, away from the edges
+  always @(negedge clk4) begin
+    if (watching) begin
+      sample();
+      checked_cycles++;
+    end
+  end
+
+  // a change to x or z between samples counts too
+  always @(ph) begin
+    if (watching && $isunknown(ph)) sample();
+  end
+
+  initial begin
+    // Reset falls before the first rising clk4 edge, while the registers still
+    // hold Icarus's power-up x. A bit that the reset misses stays x and is counted.
+    #(Period / 4);
+    rst_n = 1'b0;
+    watching = 1'b1;
+    #1 sample();
+    repeat (PowerUpCycles) @(negedge clk4);
+    rst_n = 1'b1;
+    #1 sample();
+    repeat (RunCycles) @(negedge clk4);
+
+    // reset again while the ring runs
+    #(Period / 4);
+    rst_n = 1'b0;
+    #1 sample();
+    repeat (ResetCycles) @(negedge clk4);
+    rst_n = 1'b1;
+    #1 sample();
+    repeat (RunCycles) @(negedge clk4);
+
+    #1;
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("samples = %0d", samples);
+    $display("checked_cycles = %0d", checked_cycles);
+    $finish;
+  end
+
+endmodule
