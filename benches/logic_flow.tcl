@@ -1,12 +1,10 @@
 # Phase generator through the stock OpenROAD flow: routing, slack and phase arrivals
-#
-# tclsh benches/logic_flow.tcl [-write PATH] also writes the routed arrivals
-# to PATH in seconds, for make routed-delays.
 
 source [file join [file dirname [info script]] logic.tcl]
 
 set root $::logic::root
 set params [file join $root model routed_delays.params]
+# -write PATH, from make routed-delays
 set write ""
 if {[lindex $argv 0] eq "-write" && [llength $argv] == 2} {
     set write [file normalize [lindex $argv 1]]

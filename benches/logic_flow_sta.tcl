@@ -1,6 +1,4 @@
-# Sign-off timing of the routed phase generator at one corner, in OpenROAD.
-# Arguments come in the environment: PHASEGEN_ODB, PHASEGEN_SPEF,
-# PHASEGEN_SDC and PHASEGEN_LIBERTY.
+# Timing of the routed phase generator at one corner, run by logic_flow.tcl
 
 set_cmd_units -time ns
 read_db $::env(PHASEGEN_ODB)

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of the phase generator in Icarus. Every x or z bit of ph is
-// counted from the first reset edge on, through release and the cycles after.
+// Reset test of the phase generator: x and z outputs from the first reset edge on
 module logic_reset_tb;
 
   localparam real Period = 62.5;

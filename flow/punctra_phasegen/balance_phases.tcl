@@ -1,11 +1,8 @@
 # Phase outputs of equal strength
 #
-# The next-state logic reads ph0 to ph2 but not ph3, so on the flops' Q the
-# loads differ and ph3 left about 150 ps ahead of the others at slow, which
-# eats into the drivers' break-before-make gap. We move every load off Q onto
-# the port side of its port buffer, so each flop drives exactly one buffer,
-# and make the port buffers strong enough that the logic they also drive
-# shifts a phase by only a few ps.
+# The next-state logic reads ph0 to ph2 but not ph3, and with those loads on
+# the registers' outputs ph3 left 150 ps ahead of the others at slow. We move
+# the loads behind strong port buffers, so each register drives one buffer alone.
 
 foreach k {0 1 2 3} {
   set port_net [get_nets "ph\[$k\]"]
