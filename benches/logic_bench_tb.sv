@@ -1,18 +1,18 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of the phase generator. The ring is started from each
-// of its 16 states and reset at cycles drawn from a fixed seed, and every
-// cycle is checked against the ring's rules in the middle of the clock's low
-// half. The first failures are reported on "miss:" lines.
+// Self-checking bench of the phase generator around the filter model
 module logic_bench_tb;
 
   localparam real Period = 62.5;
-  localparam int Seed = 20260101;
+  localparam int Seed = 17;
   localparam int StateCycles = 10;
   localparam int Resets = 80;
-  localparam int TailCycles = 40;
   localparam int Recovery = 4;
   localparam int ReportLimit = 20;
+  localparam real SettleTime = 30e3;
+  localparam int WindowPeriods = 40;
+  localparam real GainLowDb = -3.5;
+  localparam real GainHighDb = 0.0;
 
   logic clk4 = 1'b0;
   logic rst_n = 1'b1;
@@ -23,6 +23,20 @@ module logic_bench_tb;
       .rst_n(rst_n),
       .ph(ph)
   );
+
+  // The model takes at most two neighbouring phases at once and stops on
+  // anything else. Such a state is already a failure of the ring, so the
+  // model sees every switch open while it lasts. This is a procedural block
+  // because a continuous assignment let the raw state through for a delta
+  // cycle, and the model's transport delays kept that glitch as a closed switch.
+  logic [3:0] model_ph = 4'b0000;
+
+  always @(ph) begin
+    if ($isunknown(ph) || $countones(ph) > 2 || (ph[0] && ph[2]) || (ph[1] && ph[3])) model_ph = 4'b0000;
+    else model_ph = ph;
+  end
+
+  punctra_model model (.ph(model_ph));
 
   always #(Period / 2) clk4 = ~clk4;
 
@@ -82,6 +96,7 @@ module logic_bench_tb;
     return {value[2:0], value[3]};
   endfunction
 
+  // every cycle, in the middle of the clock's low half
   always @(negedge clk4) begin
     cycle++;
     if (started) begin
@@ -101,6 +116,63 @@ module logic_bench_tb;
     previous_edges = edges;
   end
 
+  // Tone and sample step from the model's own parameter file
+  real f0 = 0.0;
+  real sample_step = 0.0;
+
+  initial begin
+    string path, name;
+    integer file, count;
+    real value, amplitude, phase;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "no +model_params");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while ($fscanf(file, "%s", name) == 1) begin
+      if (name == "tone") count = $fscanf(file, "%f %f %f", amplitude, f0, phase);
+      else begin
+        count = $fscanf(file, "%f", value);
+        if (name == "sample_step") sample_step = value;
+      end
+    end
+    $fclose(file);
+    if (f0 <= 0.0 || sample_step <= 0.0) $fatal(1, "%s gives no tone or no sample_step", path);
+  end
+
+  // Coherent DFT at f0 of va - vb and of vin over whole periods
+  logic collecting = 1'b0;
+  int window = 0;
+  int window_samples = 0;
+  real last_sample;
+  real output_re = 0.0, output_im = 0.0, input_re = 0.0, input_im = 0.0;
+
+  always @(model.sampled) begin
+    if (collecting && window_samples < window) begin
+      real angle, difference;
+      if (window_samples > 0 && ($realtime - last_sample - sample_step * 1e9) ** 2 > 1e-6)
+        miss("model sample off its step");
+      angle = 2.0 * 3.141592653589793 * f0 * $realtime * 1e-9;
+      difference = model.va - model.vb;
+      output_re += difference * $cos(angle);
+      output_im -= difference * $sin(angle);
+      input_re += model.vin * $cos(angle);
+      input_im -= model.vin * $sin(angle);
+      last_sample = $realtime;
+      window_samples++;
+    end
+  end
+
+  task automatic check_in_band();
+    real samples, gain_db;
+    samples = WindowPeriods / (f0 * sample_step);
+    window = $rtoi(samples + 0.5);
+    if ((samples - window) ** 2 > 1e-6) miss("the sample step does not divide the f0 period");
+    #(SettleTime) collecting = 1'b1;
+    wait (window_samples == window);
+    gain_db = 10.0 * $log10((output_re ** 2 + output_im ** 2) / (input_re ** 2 + input_im ** 2));
+    $display("gain_f0_db = %.4f", gain_db);
+    if (!(gain_db >= GainLowDb && gain_db <= GainHighDb)) miss("gain at f0 out of band");
+  endtask
+
   // Stimulus
   initial begin
     // reset before the first clk4 edge, as at power-up
@@ -117,7 +189,8 @@ module logic_bench_tb;
       reset_at(draw(1, 60), draw(1, 4));
     end
 
-    repeat (TailCycles) @(negedge clk4);
+    check_in_band();
+    @(negedge clk4);
     #1;
     $display("failures = %0d", failures);
     $display("checked_cycles = %0d", checked_cycles);
