@@ -26,7 +26,9 @@ proc width {scale} {
     return [dict get [wholefilter::model_bandwidth [format "scale%.6f" $scale] [scaled $scale]] bandwidth]
 }
 
-# Secant on the leg scale; the width goes nearly as its inverse
+# Secant on the leg scale, whose inverse the width follows closely. Each
+# -3 dB point of the model is found within 10 Hz, so the width is taken
+# within 25 Hz, which moves the ratio by about 0.001 dB.
 set low 0.9
 set high 1.1
 set lowWidth [width $low]
@@ -34,7 +36,7 @@ set highWidth [width $high]
 for {set step 0} {$step < 12} {incr step} {
     set scale [expr {$high - ($highWidth - $wanted) * ($high - $low) / ($highWidth - $lowWidth)}]
     set scaleWidth [width $scale]
-    if {abs($scaleWidth - $wanted) < 1.0} {
+    if {abs($scaleWidth - $wanted) < 25.0} {
         break
     }
     set low $high
@@ -42,8 +44,8 @@ for {set step 0} {$step < 12} {incr step} {
     set high $scale
     set highWidth $scaleWidth
 }
-if {abs($scaleWidth - $wanted) >= 1.0} {
-    error "no leg scale gave $wanted Hz within 1 Hz, last $scaleWidth Hz"
+if {abs($scaleWidth - $wanted) >= 25.0} {
+    error "no leg scale gave $wanted Hz within 25 Hz, last $scaleWidth Hz"
 }
 
 set tones [list [expr {$amplitude / 2.0}] $f0 0 [expr {$amplitude / 2.0}] [expr {$f0 + $offset}] 0]

@@ -355,13 +355,24 @@ module punctra_model (
   endtask
 
   // Gate edges delayed per phase, as transport delays so that long ones
-  // overlap the next phase
+  // overlap the next phase. A ph pulse shorter than on less off would turn
+  // the switch off before it turns on, and then leave it on, so its turn-off
+  // waits for its turn-on and the switch never closes for long.
+  real turn_on_at[4] = '{0.0, 0.0, 0.0, 0.0};
   for (genvar k = 0; k < 4; k++) begin : phase_edges
     always @(ph[k]) begin
-      if (ph[k] === 1'b1) gate[k] <= #(on_delay[k] * 1e9) 1'b1;
-      else if (ph[k] === 1'b0) gate[k] <= #(off_delay[k] * 1e9) 1'b0;
+      if (ph[k] === 1'b1) begin
+        turn_on_at[k] = $realtime + on_delay[k] * 1e9;
+        gate[k] <= #(on_delay[k] * 1e9) 1'b1;
+      end else if (ph[k] === 1'b0) begin
+        gate[k] <= #(max_real(off_delay[k] * 1e9, turn_on_at[k] - $realtime)) 1'b0;
+      end
     end
   end
+
+  function automatic real max_real(real left, real right);
+    return left > right ? left : right;
+  endfunction
 
   always @(gate) if (ready) update_switches();
 
