@@ -39,7 +39,7 @@ foreach wider [lrange $widths 0 end-1] narrower [lrange $widths 1 end] {
 # 25 fF off on both nodes and the target unchanged
 foreach {label delta} {low -25e-15 high 25e-15} {
     set shifted $trimmed
-    foreach key {cp cp_a cp_b} {
+    foreach key {cp cp_a cp_b cp_node_a cp_node_b} {
         dict set shifted $key [expr {[dict get $trimmed $key] + $delta}]
     }
     set shiftedCode [dict get [wholefilter::trim $shifted] code]

@@ -33,6 +33,17 @@ coutp outp 0 1p
 coutn outn 0 1p
 xwires ap bp vdd vdd vdd vdd 0 punctra_wires
 
+* the same nodes without the trim legs, whose capacitance lies along the
+* leg resistance and takes no part in the charge sharing at a switch edge
+vcna an 0 dc {vcm} ac 1
+vcnb bn 0 dc {vcm} ac 1
+xcn an bn vdd vdd vdd vdd vdd 0 punctra_core
+xoutpn an outpn pbias vdd 0 punctra_outbuf
+xoutnn bn outnn pbias vdd 0 punctra_outbuf
+coutpn outpn 0 1p
+coutnn outnn 0 1p
+xwiresn an bn vdd vdd vdd vdd 0 punctra_wires
+
 * The plates behind open switches have no DC path of their own. With
 * 1e12 the operating point still fell back to a transient at fast_cold.
 .option rshunt=1e9
@@ -71,6 +82,10 @@ echo "c_spread_pct = $&cspr"
 echo "cp_ff = $&cp"
 echo "cp_a_ff = $&cpa"
 echo "cp_b_ff = $&cpb"
+let cpna = real(imag(-i(vcna))/w*1e15)
+let cpnb = real(imag(-i(vcnb))/w*1e15)
+echo "cp_node_a_ff = $&cpna"
+echo "cp_node_b_ff = $&cpnb"
 
 * each capacitor through its own a-switch, for the model
 let c0pf = real(c0)*1e12

@@ -8,9 +8,9 @@ set offset $::wholefilter::trim_offset
 set settle 8e-6
 set window 4e-6
 
-# Block parameters and the closed-form code, for comparison
+# Block parameters and the model's code, for comparison
 set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
-set closed [wholefilter::trim $trimmed]
+set modelTrim [wholefilter::trim $trimmed]
 
 # Gain at the output pins for a set of tones at one code, two runs at a time
 proc gains {code offsets} {
@@ -30,7 +30,7 @@ proc gains {code offsets} {
     return $result
 }
 
-# The same search and target as the closed-form trim, measured on transistors
+# The same search and target as the model's trim, measured on transistors
 proc transistor_ratio {code} {
     global offset measured
     lassign [gains $code [list 0 $offset]] centre edge
@@ -39,7 +39,7 @@ proc transistor_ratio {code} {
 }
 
 set measured {}
-set search [::punctra::trim_search transistor_ratio [dict get $closed target]]
+set search [::punctra::trim_search transistor_ratio [dict get $modelTrim target]]
 set code [dict get $search code]
 
 # Response at the chosen code: fit the peak, then tone runs on both edges
@@ -59,10 +59,10 @@ set centre [dict get $fit centre]
 set width [dict get $fit bandwidth]
 set edges [gains $code [list [expr {$centre - $f0 - $width / 2}] [expr {$centre - $f0 + $width / 2}]]]
 
-puts "trim_code_closed_form = [dict get $closed code]"
+puts "trim_code_model = [dict get $modelTrim code]"
 puts "trim_code = $code"
 puts [format "trim_ratio_db = %.4f" [dict get $search ratio_db]]
-puts [format "trim_target_db = %.4f" [dict get $closed target]]
+puts [format "trim_target_db = %.4f" [dict get $modelTrim target]]
 puts [format "centre_shift_khz = %.3f" [expr {($centre - $f0) / 1e3}]]
 puts [format "peak_db = %.4f" [dict get $fit peak_db]]
 puts [format "bw_khz = %.3f" [expr {$width / 1e3}]]

@@ -198,6 +198,8 @@ proc ::wholefilter::block_parameters {name {temp ""} {vdd ""}} {
     dict set result cp [expr {[figure $switch cp_ff] * 1e-15}]
     dict set result cp_a [expr {[figure $switch cp_a_ff] * 1e-15}]
     dict set result cp_b [expr {[figure $switch cp_b_ff] * 1e-15}]
+    dict set result cp_node_a [expr {[figure $switch cp_node_a_ff] * 1e-15}]
+    dict set result cp_node_b [expr {[figure $switch cp_node_b_ff] * 1e-15}]
     foreach k {0 1 2 3} {
         dict set result rsw_a$k [figure $switch rsw_a${k}_ohm]
         dict set result rsw_b$k [figure $switch rsw_b[expr {($k + 2) % 4}]_ohm]
@@ -234,8 +236,8 @@ proc ::wholefilter::model_parameters {parameters code} {
     set model [dict create \
         rleg_a [lindex [dict get $parameters rleg_a] $code] \
         rleg_b [lindex [dict get $parameters rleg_b] $code] \
-        cp_a [dict get $parameters cp_a] \
-        cp_b [dict get $parameters cp_b]]
+        cp_a [dict get $parameters cp_node_a] \
+        cp_b [dict get $parameters cp_node_b]]
     set skew [routed_skew]
     foreach k {0 1 2 3} {
         foreach key [list rsw_a$k rsw_b$k c$k] {
