@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, with their cause and fix, and the filter over its tuning range. Figures name the run that showed them.
+Failures met while building the filter, with their cause and fix, the filter over its tuning range and the model against the transistors. Figures name the run that showed them.
 
 ## Circuits
 
@@ -68,6 +68,38 @@ The core is drawn by layout/punctra_core.tcl from the kit's generators: the 8 x 
 
 **Unequal gate lines.** Each gate line runs from slice 0 to its own driver, and the drivers sit at different distances. The gap from ph3 falling to ph0 rising is the smallest, 196 ps at fast_cold against 255 ps for the other three (`signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5`, 2026-12-23), and 190.8 ps in the worst of five mismatch samples. The rows hold, and the model will carry each gap.
 
+## Model
+
+model/punctra_model.sv steps the four capacitors and the two switch nodes from one switch event to the next. Between events every node relaxes exactly towards its steady response to the input tones, one exponential for each RC. A closing switch first shares charge between its capacitor and the node's Cp, and two switches on one node (an overlap) exchange charge through both switch resistances. The parameters come from block runs at the same corner and sample: Rleg at every code from rtrim, each switch's resistance, each capacitor and Cp from switch_rsw, and the turn-on and turn-off time of each phase from phase_edges, plus the routed skew of the phase generator's outputs (model/routed_delays.params). An ngspice run of the same circuit with ideal switches and the model's parameters at typ gives the same upper ratio, mean ratio and gain at f0 within 0.002 dB (a scratch deck, 2026-12-23), so the model solves its own circuit.
+
+**Model against transistors.** The model's band is wider than the transistors' at every corner run, by 1.28% at typ, 1.16% at fast_cold and 1.32% at slow_hot (`signoff sim signoff/punctra.toml model_agree`, `--samples 0`, 2026-12-23). The upper ratio, which is the specification's figure, agrees within 0.061 dB (limit 0.4 dB). The mean of the two side ratios, our own row at 0.05 dB, misses at typ and slow_hot (0.055 and 0.059 dB). Two attempts are recorded in doc/records.md. The first took Cp from the switch_rsw fixture with the trim legs, 139 fF at typ, and read the band 1.8% wide and the gain 0.06 dB low. The trim legs' 10.6 fF lies along 35 kΩ of rppd and takes no part in the sharing at a switch edge, so switch_rsw now also prints Cp without the legs (128 fF), which the model uses. That brought the gain within 0.011 dB and left the width 1.3% wide. The transistor runs are settled, since a run with a 20 us settle instead of 8 us moved the mean ratio by 0.0015 dB (scratch deck at typ).
+
+**Followers at the switch nodes.** A PMOS follower driving 1 pF has a negative input conductance, which grows with the square of frequency: −9.7 nS at 1 MHz, −2.3 uS at 16.75 MHz and −6.4 uS at 32.5 MHz (AC run of the outbuf bench at typ, 2026-12-23). Its input capacitance also rises, from 8.7 fF at 1 MHz to 33 fF at 32.5 MHz. The switch nodes carry a staircase with steps at 4·f0, so the followers put energy back at the harmonics of 16 MHz that the model takes no notice of. A scratch run at typ with ideal leg resistors and the followers replaced by 8.7 fF read the band at 90.0 kHz, against 78.6 kHz with the followers and 80.1 kHz on the model. So the followers move the band by about 14%, and another effect in the core of about the same size but opposite sign goes unexplained. That is why we keep the model's gap to the transistors as an open item rather than tune the model to it. The model would need each follower as a state of its own (its gate-source capacitance, its load and its transconductance), and the core's remaining effect must be found first.
+
+**Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). The target is −3.2159 dB. Because the model's band is 1.3% wider than the transistors', the model puts the typical code at 13 while code 12 has the transistor ratio nearest the target (trim_check). Both codes give a band inside the specification's ±10%.
+
+**Swallowed gate pulses.** A testbench that masked ph for one instant left a switch closed for good. A pulse shorter than the difference between the turn-on and turn-off delays scheduled its turn-off before its turn-on. The turn-off now waits for the turn-on.
+
+**Steady-state start in the model.** The start takes the closed-form steady state with the loop time constant 2·(Rleg + Rsw)·C and 90 degrees added, because ::punctra::cap_steady_state works in sines and the model's tones are cosines. With that start a run settles in two envelope time constants.
+
+**Staircase products in the model's DFT.** The switch nodes carry products at even multiples of f0 from each tone, which a window of whole tone periods does not null unless the tone lies on a grid of f0. The model's reader takes four windows an eighth of a period of f0 apart and averages the phasors.
+
+**Edges on a 50 ps step.** phase_edges runs one ring period with a 50 ps time step. Against a 10 ps step every edge moves later by about 20 ps alike and each gap by under 2 ps (typ), in a quarter of the CPU time. The model uses only differences between edges.
+
+**Bandwidth steps from three tones.** model_trim takes the band at codes 0 and 31 from both −3 dB points, and the steps between all 32 codes from the width of three tones 40 kHz apart. The −3 dB search at every code would have cost about 50 CPU seconds in each of the bench's 28 runs.
+
+## Phase generator
+
+**Skew of ph3.** The next-state logic reads ph0 to ph2 but not ph3, so in the first routed result ph3 left about 150 ps ahead of the others at slow, 120 ps of skew against the quarter of the smallest gap (47.7 ps). A hook after global placement (flow/punctra_phasegen/balance_phases.tcl) moves those loads behind the port buffers, so each register drives its port buffer alone. The skew is now 4.3 ps at slow and 3.8 ps at fast.
+
+**Derate and skew.** The slacks include the 5% derate. The phase arrivals are read without it, because the derate scales the whole 700 ps of each path at slow, the clock tree shared by all four included, and a late fall against an early rise then reads about 72 ps of skew. The model takes the arrivals without derate.
+
+**Reset in the reset test.** The clock runs from time 0, but reset is asserted before the first rising edge. Had the clock ticked first, the next-state logic would have turned x into 0001, and a bit left out of the reset would have held a known value, so the planted case would go uncaught.
+
+**Carriage return in Icarus.** Icarus 13 reads "\r" in a string as a plain r, so the model's parameter reader compares character codes instead.
+
+**Test scratch folders.** Running a .test file alone without -tmpdir lets tcltest make its scratch folders in the working folder, and cleanupTests removed a project folder of the same name (model/). The model tests' scratch folder is now model_test_runs.
+
 ## Benches and tools
 
 **Vectors lost between analyses.** A `.control` loop that ran `op` once per trim code lost its result vectors, because each analysis opens a new plot. The trim bench sweeps one code source with `.dc` instead and decodes the bits with B sources in the bench.
@@ -93,6 +125,8 @@ The core is drawn by layout/punctra_core.tcl from the kit's generators: the 8 x 
 **A wrong known answer.** The first test of the width from the two ratios used an expected value worked out by hand for ratios of −2 and −4 dB, and it was wrong, so the test failed on correct code. The tests now use poles whose answer is exact by construction (the closed form with and without sharing, and a pole 80 kHz wide placed 10 kHz off f0 on either side).
 
 **A third tone in the coil.** The coil fixture now has three tone sources in each half, and the third stays at 0 V in every one-tone deck. filter_tone and response print the same figures at typ with it as without it, and their waveforms agree within 3 nV (`signoff sim signoff/punctra.toml filter_tone` and `response`, `--corner typ --samples 0`, 2026-12-23).
+
+**Noise of rppd.** The kit's rppd is a compiled Verilog-A model, so we checked that it makes thermal noise in .noise before trusting the estimate. One rppd with 1 pF to ground gives 64.16 uVrms against kT/C = 64.3 uVrms (scratch deck at typ, 2026-12-23).
 
 **Supply in a control block.** `{vdd}` is not a vector inside `.control`. The decks copy it with `.csparam`.
 
