@@ -22,17 +22,6 @@ set widePerDecade 40
 set wideGrid 5e3
 set passbandOffsets {10e3 20e3 30e3 40e3 60e3 80e3 120e3 160e3 240e3 320e3 480e3}
 
-# CPU time of this process and of every child that it waited for (ngspice
-# through bash, and vvp), from the kernel's count in clock ticks
-proc cpu_seconds {} {
-    set in [open /proc/self/stat r]
-    set stat [read $in]
-    close $in
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    lassign [lrange $fields 11 14] user system childUser childSystem
-    return [expr {($user + $system + $childUser + $childSystem) / double([exec getconf CLK_TCK])}]
-}
-
 proc tone_gain {name freq {phase 0.0}} {
     global model f0 settle
     return [::punctra::model_tone_gain [wholefilter::model_vvp] $model [wholefilter::model_dir] $name \
@@ -158,4 +147,4 @@ puts [format "gain_3f0_db = %.4f" [dict get $wide [expr {round(3 * $f0)}]]]
 puts [format "floor_db = %.4f" $floor]
 puts [format "floor_mhz = %.4f" [expr {$floorFreq / 1e6}]]
 puts [format "divider_db = %.4f" [::punctra::db [expr {$rsw / ($rsw + $rleg)}]]]
-puts [format "cpu_s = %.1f" [cpu_seconds]]
+puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]

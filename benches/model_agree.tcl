@@ -56,4 +56,4 @@ foreach {label gains} [list transistors $transistors model $model] {
     set fit [::punctra::ratio_bandwidth $offset [expr {$low - $centre}] [expr {$high - $centre}]]
     puts [format "bw_%s_khz = %.3f" $label [expr {[dict get $fit bandwidth] / 1e3}]]
 }
-puts [format "cpu_s = %.1f" $::wholefilter::cpu]
+puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]

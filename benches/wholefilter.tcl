@@ -111,6 +111,17 @@ proc ::wholefilter::ngspice_all {decks {jobs 1}} {
     return $texts
 }
 
+# CPU time of this process and of every child that it waited for (ngspice
+# through bash, and vvp), from the kernel's count in clock ticks
+proc ::wholefilter::cpu_seconds {} {
+    set in [open /proc/self/stat r]
+    set stat [read $in]
+    close $in
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    lassign [lrange $fields 11 14] user system childUser childSystem
+    return [expr {($user + $system + $childUser + $childSystem) / double([exec getconf CLK_TCK])}]
+}
+
 proc ::wholefilter::ngspice {deck} {
     return [lindex [ngspice_all [list $deck]] 0]
 }

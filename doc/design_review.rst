@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2, and a review of the plan for the drawn core added DR-8 to DR-11 (DR-9 and DR-11 concern the model and are listed with it). R3-1 to R3-3 are cases that the corners and mismatch of the first cut did not reach. Drawing the core changed the capacitor (R4-1), and that change was reviewed in the same way, by a reviewer with no part in it, working exact periodic steady-state calculations (R4-2 to R4-7). The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
+The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2, and a review of the plan for the drawn core added DR-8 to DR-11. R3-1 to R3-3 are cases that the corners and mismatch of the first cut did not reach. Drawing the core changed the capacitor (R4-1), and that change was reviewed in the same way, by a reviewer with no part in it, working exact periodic steady-state calculations (R4-2 to R4-7). The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - The bandwidth was sized from 1/(πRĈ), but the circuit's −3 dB width from its own peak is 1/(πRC), 1.234 times wider. At fast_cold even code 31 would give 93 to 96 kHz.
      - serious
      - Loop R·C = 3.98 us: C = 100 pF, R0 = 15.2 kΩ, Ru = 370 Ω, code 0 the lowest R. The code finder uses the same equation.
-     - Tcl tests of the bandwidth (79.98 kHz for 3.98 us) and of the trim. Every filter_tone run prints its code and expected bandwidth (codes 5, 14 and 27 at slow, typical and fast in the clean-clone CI run of 2026-12-22). The model_trim rows wait for the model (``model``).
+     - Tcl tests of the bandwidth (79.98 kHz for 3.98 us) and of the trim. Every filter_tone run prints its code and expected bandwidth (codes 5, 14 and 27 at slow, typical and fast in the clean-clone CI run of 2026-12-22). The model_trim rows at every corner and every supply and temperature: 77.4 to 81.0 kHz after trim, 85.9 kHz at code 0 (slow) and 74.7 kHz at code 31 (fast_cold), largest step 2.65% (``signoff run signoff/punctra.toml``, 2026-12-23).
    * - DR-2
      - Against 1/(1 + j2π(f − f0)RĈ) the ideal circuit is 1.8 dB off at f0, so the closed-form row fails on a perfect filter.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Cp on a and b costs 4·Rleg·Cp·f0 of the signal, about 0.25 dB of gain, 2.5% of bandwidth and a 1.2 kHz downward shift at 100 fF.
      - minor
      - The closed form, the trim target and the steady-state start carry Cp. The trim array's switched bits sit at the input end of each leg, which took Cp from 260 fF to 106 fF (switch_rsw at typ).
-     - switch_rsw prints Cp of a and b at every corner, on the extracted core since the core was drawn, with its row at 150 fF (DR-10). The model's Cp waits for ``model``.
+     - switch_rsw prints Cp of a and b at every corner, on the extracted core since the core was drawn, with its row at 150 fF (DR-10). The model takes Cp without the trim legs, 128 fF at typ (design notes, Model against transistors), and model_gain holds it to the transistors' gain at f0 within 0.028 dB.
    * - DR-5
      - A plain binary search lands within a full step: a target 90% of the way from code 28 to 29 returns 28, 1.9% wide.
      - minor
@@ -46,27 +46,37 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - A runt or missing clock edge in a counter with a separate decode can leave two adjacent phases high for a period.
      - minor
      - The phase generator is a one-hot ring whose next state is decoded from its lowest set bit, so any state becomes exactly one phase at the next edge. Reset clears it.
-     - The logic bench that starts from every state and resets at random cycles waits for ``logic_bench``.
+     - Row logic_bench: every one of the 16 start states and 80 resets from a fixed seed, 1672 cycles checked, no failure. The planted ring without its self-correction (tests/faults/ring_no_correction.patch) is caught by it (``signoff run``, 2026-12-23).
    * - R2-1
      - Skew between the routed phase outputs (150 ps of ph0 falling after ph1 rising) turns the 100 ps gap into a 50 ps overlap, about a 2.4% image at 20 kHz offset. d_cosim switches every output at the same instant, so no bench sees it.
      - serious
      - The routed flow must report the rise and fall arrivals of ph[3:0] at slow and fast and fail when the skew exceeds a quarter of the smallest driver gap. The model adds the routed delays to its phase skew.
-     - Waits for ``logic_flow`` and ``model``. The drivers' own gap was at least 228 ps on the first cut (phase_gap at fast_cold, same CI run). On the extracted core it is 195.9 ps at fast_cold, and 190.8 ps in the worst of five mismatch samples there (R3-2).
+     - Rows phase_skew_slow and phase_skew_fast (at most 47.7 ps, a quarter of 190.8 ps, the smallest gap with mismatch at fast_cold, R3-2): 4.3 ps at slow and 3.8 ps at fast after port buffers balanced the phases (design notes, Phase generator). The routed arrivals are in model/routed_delays.params, which the flow bench compares with its own run (row routed_delay_drift, at most 5 ps), and the model adds their differences to its edges (``signoff run``, 2026-12-23).
    * - R2-2
      - The production trim never ran on transistors, so an error in its target would pass bandwidth_trimmed, which trims and measures the same model.
      - serious
-     - ``make trim-transistors`` runs the same Tcl trim on the transistor filter at typical, fits the response at the chosen code and measures both −3 dB points.
+     - ``make trim-transistors`` runs the same Tcl trim on the transistor filter at typical, then fits its response at the chosen code. trim_check (DR-11) runs in CI.
      - Recorded in ``doc/records.md``.
    * - DR-8
      - Four capacitor units of 129 um are 16,650 um² each, and rule MIM.g of the kit's deck allows at most 5625 um² in one MIM device, so every unit of the drawn core would fail DRC.
      - serious
      - Sixteen units per capacitor in an 8 x 8 common-centroid array, and the schematic lists the same units so that LVS compares unit with unit. The units are 50 um since R4-1.
      - DRC and LVS of ``signoff run signoff/punctra_core.toml`` (SIGNOFF PASS on 2026-12-23).
+   * - DR-9
+     - The ratio of f0 + 40 kHz to f0 hardly moves with Cp, so a model with no charge sharing would pass model_agreement while its band is 3% narrow, and bandwidth_trimmed trims and measures the same model.
+     - serious
+     - model_agree also reads f0 − 40 kHz in the same window and prints the agreement of the mean of both side ratios and of the gain at f0, each a row of ours (0.05 dB and 0.1 dB).
+     - Rows model_mean_ratio and model_gain at every corner. The gain agrees within 0.028 dB. The mean ratio misses at three corners, 0.049 to 0.059 dB, because the model's band is 1.2% to 1.3% wider than the transistors' (``signoff run``, 2026-12-23). It stays open in ``signoff/pending`` with two recorded attempts.
    * - DR-10
      - Once the core is drawn its schematic loses the 50 fF of estimated wiring on a and b, and the wiring from the core to RTRIM and the followers is in no netlist. Each 10 fF lost makes the benches narrow against silicon.
      - serious
      - spice/punctra_wires.spice carries the estimate between the drawn core and the other blocks (50 fF on a and b, 20 fF on each phd line). The top level, the phase_gap bench and the Cp fixture of switch_rsw include it.
      - Row switch_node_cp (Cp at most 150 fF): 138.9 fF at typ on the extracted core (``signoff sim signoff/punctra.toml switch_rsw --corner typ``, 2026-12-23).
+   * - DR-11
+     - The trim on transistors at typical is a make target of about sixteen serial runs, so a model target 0.05 dB off would go unseen in CI.
+     - minor
+     - trim_check runs the model's code and both neighbours on the transistors at typical in parallel, three tones each, and prints whether the model's code is the nearest and the transistors' band at it.
+     - Rows trim_check_nearest and trim_check_bandwidth. The band at the model's code 13 is 79.1 kHz. Code 12 is nearer the target on the transistors (0.012 dB against 0.062 dB), so trim_check_nearest misses and stays open with DR-9 (``signoff run``, 2026-12-23).
    * - R3-1
      - Nothing showed the filter away from 4 MHz, though the code trimmed at 4 MHz must hold from f0 = 1 MHz to 5 MHz, where sharing and the gate edges change.
      - serious
@@ -96,24 +106,24 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - The band moves 5.1% per 100 fF of Cp at a held code, and the trim tones cannot see Cp. An error of 50 fF in the estimate outside the core moves silicon by 2.6%.
      - minor
      - Draw and extract the routes from the core to RTRIM and the followers before the model's Cp is frozen, and run model_trim at Cp ± 25 fF until then.
-     - Row switch_node_cp now. The model rows wait for ``model``.
+     - Rows trim_cp_low and trim_cp_high: the model trimmed with Cp 25 fF below and above its block run and the target unchanged gives 78.0 to 81.7 kHz (``signoff run``, 2026-12-23).
    * - R4-4
      - The band depends twice as much on f0: at 1 MHz with the 4 MHz code it is 74 to 76 kHz in the ideal circuit.
      - minor
      - The datasheet gives the bandwidth against f0 and says that the trim holds at 4 MHz.
-     - The tuning rows (R3-1). The datasheet waits for ``datasheet``.
+     - The tuning rows (R3-1), and the datasheet's table of bandwidth against f0.
    * - R4-5
      - An overlap at one phase boundary reaches the 40 dB image limit at 22 ps instead of 30 ps.
      - minor
      - Keep the routed-skew limit of R2-1, which rules out overlap.
-     - Waits for ``logic_flow`` and ``model`` (model_image with 10 ps and 20 ps of overlap).
+     - model_image prints the image with 10 ps and 20 ps of overlap at one boundary: 38.1 to 38.6 dB and 34.1 to 34.4 dB over the ten samples at slow_cold, against 58.7 dB worst with the drivers' gap (``signoff run``, 2026-12-23). The model and a hand estimate put the 40 dB limit near 12 ps of overlap.
    * - R4-6
      - The in-band output noise rises from 5.6 to 7.0 uVrms (kT/C of the smaller C).
      - minor
      - The datasheet's noise estimate from .noise uses the new C.
-     - Waits for ``datasheet``.
+     - The noise bench (one phase held, .noise) and the datasheet's noise section.
    * - R4-7
      - MIM.gR counts the whole chip, so the macro leaves only 14,800 um² (about 22 pF) of cap_cmim to the rest of the chip.
      - minor
      - The datasheet states the macro's MIM area and its share of the figure for a chip.
-     - Waits for ``datasheet``.
+     - The datasheet's layout section.

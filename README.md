@@ -17,21 +17,32 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From the `signoff run` of both configurations inside `.ci/run` on a clean clone, 2026-12-23, worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the open items of signoff/pending.
+From `signoff run` of both configurations on 2026-12-23, worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. The real-number model takes its parameters from block runs at the same corner and sample. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the two open items of signoff/pending.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Gain at f0 at the outputs | ≥ −3.5 dB | −2.62 dB | fast_cold | extracted core, other blocks schematics |
-| Rejection at f0 − 1 MHz | ≥ 24 dB | 29.1 dB | slow_cold | extracted core, other blocks schematics |
-| Rejection at f0 + 1 MHz | ≥ 24 dB | 27.2 dB | fast_cold | extracted core, other blocks schematics |
+| Gain at f0 at the outputs | ≥ −3.5 dB | −2.61 dB | fast_cold | extracted core, other blocks schematics |
+| Rejection at f0 − 1 MHz | ≥ 24 dB | 29.1 dB | fast_cold | extracted core, other blocks schematics |
+| Rejection at f0 + 1 MHz | ≥ 24 dB | 27.1 dB | fast_cold | extracted core, other blocks schematics |
 | Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.49 dB | slow_cold | extracted core, other blocks schematics |
 | Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 29.1 dB | slow_cold | extracted core, other blocks schematics |
 | Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.2 dB | slow_cold | extracted core, other blocks schematics |
 | Supply current | ≤ 0.35 mA | 0.076 mA | typ | extracted core, other blocks schematics |
 | Response near f0 against the closed form | ≤ 0.5 dB | 0.16 dB | typ | extracted core, other blocks schematics |
 | CMBUF phase margin | ≥ 60° | 78.5° | slow_cold | CMBUF schematic alone |
+| Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 77.4 to 81.0 kHz | slow at 105 C, 1.08 V; fast at −40 C, 1.32 V | model |
+| Bandwidth at code 0, 27 C, 1.2 V | ≥ 80 kHz | 85.9 kHz | slow | model |
+| Bandwidth at code 31, 27 C, 1.2 V | ≤ 80 kHz | 74.7 kHz | fast_cold | model |
+| Largest bandwidth step between codes | ≤ 5% | 2.65% | fast_cold | model |
+| Bandwidth trimmed with Cp 25 fF below or above its block run | 72 to 88 kHz | 78.0 and 81.7 kHz | slow, fast_cold | model |
+| Image rejection, 10 mismatch samples | ≥ 40 dB (stretch 50) | 58.7 dB | slow_cold | model |
+| Model against transistors, ratio of f0 + 40 kHz to f0 | ≤ 0.4 dB | 0.061 dB | slow_cold | model, extracted core |
+| Model against transistors, mean of both side ratios | ≤ 0.05 dB | 0.059 dB, missed | slow_hot | model, extracted core |
+| Model against transistors, gain at f0 | ≤ 0.1 dB | 0.028 dB | slow_hot | model, extracted core |
+| Model's trim code nearest on the transistors | code 13 | code 12 is nearer, missed | typ | extracted core |
+| Bandwidth on the transistors at the model's code | 72 to 88 kHz | 79.1 kHz | typ | extracted core, other blocks schematics |
 | Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.09 dB | slow_cold | extracted core, other blocks schematics |
-| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.75 dB | fast_cold | extracted core, other blocks schematics |
+| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.73 dB | fast_cold | extracted core, other blocks schematics |
 | Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 73.7 kHz | slow_hot | extracted core, other blocks schematics |
 | Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 77.3 kHz | slow_hot | extracted core, other blocks schematics |
 | Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.08 dB | fast_cold | extracted core alone |
@@ -40,10 +51,14 @@ From the `signoff run` of both configurations inside `.ci/run` on a clean clone,
 | Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold | extracted core alone |
 | Break-before-make gap at the switch gates | ≥ 100 ps | 196 ps | fast_cold | extracted core, PREDRV schematic |
 | Break-before-make gap, 5 mismatch samples | ≥ 100 ps | 191 ps | fast_cold | extracted core, PREDRV schematic |
+| Phase generator bench: failed checks, checked cycles | 0, ≥ 1000 | 0, 1672 | Icarus | RTL with the model |
+| Unknown outputs after reset | 0 | 0 | Icarus | RTL |
+| Router violations, setup and hold slack at slow and fast (20 MHz, 5% derate) | 0, ≥ 0 ns | 0; setup 39.8 ns, hold 0.197 ns | fast for hold | routed sg13g2_stdcell |
+| Routed phase skew, fall of one phase after the next one rises | ≤ 47.7 ps | 4.3 ps | slow | routed sg13g2_stdcell |
 
-Each capacitor is 60 pF, sixteen cap_cmim units of 50 um in an 8 x 8 common-centroid array (doc/punctra_core_layout.png). The core holds 160,000 um² of MIM, 92% of the kit's recommended total of 174,800 um² for a whole chip, and its area is 202,470 um². The trim codes chosen at 27 C and 1.2 V are 4, 14 and 26 at slow, typical and fast. The bandwidth rows of the tuning range come from the mean of the ratios at f0 ± 40 kHz (design notes, Tuning range).
+Each capacitor is 60 pF, sixteen cap_cmim units of 50 um in an 8 x 8 common-centroid array (doc/punctra_core_layout.png). The core holds 160,000 um² of MIM, 92% of the kit's recommended total of 174,800 um² for a whole chip, and its area is 202,470 um². The production trim on the model chooses codes 4, 13 and 25 at slow, typical and fast. The model's band is about 1.3% wider than the transistors' at every corner, so the mean of the two side ratios misses our own 0.05 dB row and the model's typical code is one above the transistors' nearest (design notes, Model against transistors). The datasheet is doc/datasheet.md.
 
-Runs outside CI are recorded in doc/records.md. The power-up run at slow_cold (`make powerup`, drawn core) settles the output tone within 0.1 dB 19 us after the supply ramp, while vcm stays 6 mV above VDD/4, outside the 1% band of that record. The production trim on the transistors at typical (`make trim-transistors`) was last run on the first cut (C = 100 pF, schematics), where it chose code 15 and measured 78.35 kHz. The rows of the real-number model and of the phase generator's flow are open, with every other open item, in signoff/pending.
+Runs outside CI are recorded in doc/records.md, among them the production trim on the transistors at typical (`make trim-transistors`), the power-up run at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`) and the datasheet's curves (`make plots`).
 
 ## Getting started
 
@@ -69,6 +84,8 @@ This runs the Tcl tests of the measurement code and then `signoff run`, whole, o
 | IHP SG13G2 kit under $PDK_ROOT | models of sg13_lv devices, rppd and cap_cmim, device generators and DRC decks |
 | Magic 8.3 | the core layout, from the kit's device generators |
 | KLayout 0.30 | the picture of the core layout |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the phase generator's stock flow on sg13g2_stdcell |
+| gnuplot 6 | the datasheet's curves (`make plots`, outside CI) |
 
 ## Contents
 
@@ -78,8 +95,10 @@ This runs the Tcl tests of the measurement code and then `signoff run`, whole, o
 | layout/ | the Magic script that draws punctra_core (`make layout`) and the script of its picture (`make layout-png`) |
 | spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
 | rtl/ | the phase generator |
-| benches/ | ngspice decks and the whole-filter benches in Tcl |
-| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios, settling times |
+| model/ | the real-number model and its testbench, the trim target and the routed phase delays (both generated, see their first lines) |
+| flow/ | the phase generator's configuration of the stock flow |
+| benches/ | ngspice decks, the whole-filter and model benches, and the phase generator's bench, reset test and flow script |
+| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios, settling times, and the driver of the real-number model |
 | tests/ | Tcl tests, the planted faults and the crossing configuration |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design notes, the design review, run times, records and the picture of the core layout |
+| doc/ | the datasheet, design notes, the design review, run times, records, the curves and their gnuplot scripts (doc/plots/) and the picture of the core layout |

@@ -1,8 +1,10 @@
 # Records of runs outside CI
 
-Longer runs are make targets. Their figures are recorded here, misses too, with the run that made them. Each section says which design it ran on. The runs before 2026-12-23 were on the first cut (C = 100 pF, every block a schematic), and the later ones on the drawn core (C = 60 pF, extracted) with the other blocks as schematics.
+Longer runs are make targets. Their figures are recorded here, misses too, with the run that made them. Each section says which design it ran on. The runs before 2026-12-23 were on the first cut (C = 100 pF, every block a schematic), and the later ones on the drawn core (C = 60 pF, extracted) with the other blocks as schematics. Since the model exists, every trim runs on the model with the target of `make trim-target`.
 
 ## Production trim on transistors (make trim-transistors, 2026-12-22, typ, first cut)
+
+This run used the closed form's target and is kept for the record. The runs on the drawn core follow.
 
 The bench runs the same Tcl trim as filter_tone (tones at f0 and f0 + 40 kHz, binary search and the nearer of the two neighbouring codes) on the whole transistor filter at 27 C and 1.2 V, against the target of the closed form with Cp. At the chosen code it then measures tones at f0 − 60, − 40, − 20, 0, + 20 and + 40 kHz, fits the resonance, and runs one tone on each −3 dB point of the fit.
 
@@ -18,6 +20,23 @@ The bench runs the same Tcl trim as filter_tone (tones at f0 and f0 + 40 kHz, bi
 | Tone at the upper −3 dB point, against the peak | −3.01 dB |
 
 The transistor trim lands one code above the closed form, and the trimmed band is 2.1% narrow, inside the ±10% of the specification and the ±5% stretch goal. It took 712 CPU seconds.
+
+## Model against transistors (signoff sim of model_agree, 2026-12-23, drawn core)
+
+model_agree runs the whole transistor filter at the model's code with three tones of 33 mVpp at f0 − 40 kHz, f0 and f0 + 40 kHz (8 us settle, 25 us window) and the model with the same tones and block parameters of the same corner. Our own row on the mean of the two side ratios is at most 0.05 dB.
+
+| Attempt | Change | Corner | Upper ratio error | Mean ratio error | Gain error at f0 | Band, transistors against model |
+|---|---|---|---|---|---|---|
+| 1 | Cp from the switch_rsw fixture with the trim legs (139 fF) | typ | 0.065 dB | 0.081 dB | 0.061 dB | 79.09 against 80.54 kHz |
+| 2 | Cp without the trim legs (128 fF), whose capacitance lies along the leg | typ | 0.061 dB | 0.055 dB | 0.011 dB | 79.09 against 80.10 kHz |
+| 2 | the same | fast_cold | 0.055 dB | 0.049 dB | 0.019 dB | 80.21 against 81.14 kHz |
+| 2 | the same | slow_hot | 0.061 dB | 0.059 dB | 0.028 dB | 76.46 against 77.47 kHz |
+
+Attempt 2 is the design in CI (slow_cold there: 0.058 dB). Three scratch runs at typ came with attempt 2. A transistor run with a 20 us settle moved the mean ratio by 0.0015 dB. An ngspice run of the model's own circuit with ideal switches agreed with the model within 0.002 dB. A transistor run with ideal leg resistors read 78.60 kHz, and the same run with the followers replaced by their 8.7 fF read 90.0 kHz (design notes, Followers at the switch nodes). The row stays open.
+
+## Production trim on transistors (make trim-transistors, 2026-12-23, typ, drawn core)
+
+The first run on the drawn core kept the bench's single tones of 100 mVpp, 8 us of settle and a 4 us window. With the model's target of −3.2159 dB it chose code 13 (ratio −3.2254 dB) and fitted 79.26 kHz, in 1832 CPU seconds. Its ratio at code 13 was 0.053 dB above that of the three-tone run of trim_check at the same code (−3.2782 dB), and the gain at f0 + 40 kHz read in two 2 us halves of its window differed by 0.067 dB, so single tones in a short window were not settled enough for the trim. The bench now reads both trim tones in one 25 us window after 8 us, as the production test does.
 
 ## Block benches at the crossings (make crossings, 2026-12-22, first cut)
 
