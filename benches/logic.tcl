@@ -1,6 +1,8 @@
 # Runs and figures shared by the phase generator's benches
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root tcl]
+package require punctra
 
 namespace eval ::logic {
     variable root $::root
@@ -15,25 +17,12 @@ proc ::logic::rundir {} {
     return $dir
 }
 
-proc ::logic::read_file {path} {
-    set in [open $path r]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-proc ::logic::write_file {path text} {
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-}
-
 # Runs a command with its output in LOG. A non-zero exit, a kill or a
 # missing program is an error that names the log.
 proc ::logic::run {log args} {
     set status [catch {exec {*}$args >$log 2>@1} message options]
     if {$status != 0} {
-        set tail [lrange [split [string trimright [read_file $log]] \n] end-15 end]
+        set tail [lrange [split [string trimright [::punctra::read_file $log]] \n] end-15 end]
         error "[file tail [lindex $args 0]] failed ($message), see $log:\n[join $tail \n]"
     }
 }
@@ -64,7 +53,7 @@ proc ::logic::figure {figures name {source "the run"}} {
 # neither a figure nor a "miss:" report stops the bench, so nothing the
 # simulator says goes unread.
 proc ::logic::sim_figures {log} {
-    set text [read_file $log]
+    set text [::punctra::read_file $log]
     set finished 0
     foreach line [split [string trimright $text] \n] {
         if {[regexp {^\s*\w+ = \S+\s*$} $line] || [string match "miss: *" $line]} {
@@ -85,7 +74,7 @@ proc ::logic::sim_figures {log} {
 # Process times of the children that have ended, from /proc
 proc ::logic::children_cpu {} {
     # cutime and cstime after the parenthesised name, in clock ticks
-    set text [read_file /proc/self/stat]
+    set text [::punctra::read_file /proc/self/stat]
     set rest [string range $text [expr {[string last ")" $text] + 2}] end]
     set fields [split $rest " "]
     set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]

@@ -43,7 +43,7 @@ dict for {name value} $parameters {
 }
 append text "tone 0.05 $f0 0\n"
 set params [file join $dir logic_bench.params]
-logic::write_file $params $text
+::punctra::write_file $params $text
 
 set image [file join $dir logic_bench.vvp]
 file delete $image
@@ -53,7 +53,7 @@ logic::run [file join $dir logic_bench_sim.log] vvp -n $image +model_params=$par
 
 set log [file join $dir logic_bench_sim.log]
 set figures [logic::sim_figures $log]
-foreach line [split [logic::read_file $log] \n] {
+foreach line [split [::punctra::read_file $log] \n] {
     if {[string match "miss: *" $line]} {
         puts $line
     }

@@ -45,12 +45,12 @@ foreach file [list $results/6_final.odb $results/6_final.spef $logs/5_2_route.lo
 }
 
 # Detailed router violations, from its last count and from its report
-set counts [regexp -all -inline {Number of violations = (\d+)} [logic::read_file $logs/5_2_route.log]]
+set counts [regexp -all -inline {Number of violations = (\d+)} [::punctra::read_file $logs/5_2_route.log]]
 if {[llength $counts] == 0} {
     error "the detailed router logged no violation count in $logs/5_2_route.log"
 }
 set route_violations [lindex $counts end]
-set reported [regexp -all -line {^\s*violation type:} [logic::read_file $reports/5_route_drc.rpt]]
+set reported [regexp -all -line {^\s*violation type:} [::punctra::read_file $reports/5_route_drc.rpt]]
 if {$reported != $route_violations} {
     error "the router logged $route_violations violations and its report lists $reported"
 }
@@ -61,7 +61,7 @@ dict for {corner liberty} $libraries {
     logic::run $log env PHASEGEN_ODB=$results/6_final.odb PHASEGEN_SPEF=$results/6_final.spef \
         PHASEGEN_SDC=$sdc PHASEGEN_LIBERTY=$liberty \
         openroad -no_init -no_splash -exit [file join $root benches logic_flow_sta.tcl]
-    set text [logic::read_file $log]
+    set text [::punctra::read_file $log]
     foreach kind {unannotated {partially unannotated}} {
         if {![regexp "Found (\\d+) $kind drivers" $text -> count] || $count != 0} {
             error "$corner timing: extracted parasitics do not cover every driver, see $log"
@@ -107,7 +107,7 @@ if {$write ne ""} {
     foreach name $names {
         append text [format "%s %.4e\n" $name $seconds($name)]
     }
-    logic::write_file $write $text
+    ::punctra::write_file $write $text
 }
 
 # Drift against the committed arrivals
@@ -115,7 +115,7 @@ if {![file isfile $params]} {
     error "no $params: run make routed-delays"
 }
 set committed {}
-foreach line [split [logic::read_file $params] \n] {
+foreach line [split [::punctra::read_file $params] \n] {
     if {[regexp {^\s*(#|$)} $line]} {
         continue
     }

@@ -44,26 +44,25 @@ module logic_reset_tb;
     if (watching && $isunknown(ph)) sample();
   end
 
-  initial begin
-    // Reset falls before the first rising clk4 edge, while the registers still
-    // hold Icarus's power-up x. A bit that the reset misses stays x and is counted.
+  // reset edge, held for CYCLES, then the ring runs
+  task automatic pulse_reset(int cycles);
     #(Period / 4);
     rst_n = 1'b0;
     watching = 1'b1;
     #1 sample();
-    repeat (PowerUpCycles) @(negedge clk4);
+    repeat (cycles) @(negedge clk4);
     rst_n = 1'b1;
     #1 sample();
     repeat (RunCycles) @(negedge clk4);
+  endtask
+
+  initial begin
+    // Reset falls before the first rising clk4 edge, while the registers still
+    // hold Icarus's power-up x. A bit that the reset misses stays x and is counted.
+    pulse_reset(PowerUpCycles);
 
     // reset again while the ring runs
-    #(Period / 4);
-    rst_n = 1'b0;
-    #1 sample();
-    repeat (ResetCycles) @(negedge clk4);
-    rst_n = 1'b1;
-    #1 sample();
-    repeat (RunCycles) @(negedge clk4);
+    pulse_reset(ResetCycles);
 
     #1;
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -2,18 +2,10 @@
 
 source [file join [file dirname [info script]] wholefilter.tcl]
 
-set f0 $::wholefilter::f0
 set offset $::wholefilter::trim_offset
 set settle 8e-6
-
-# Three tones 40 kHz apart are coherent over 25 us, and their peaks add up
-# to the specified 100 mVpp differential
-set window [expr {1.0 / $offset}]
-set amplitude [expr {$::wholefilter::amplitude / 3.0}]
-set tones {}
-foreach tone [list -$offset 0 $offset] {
-    lappend tones $amplitude [expr {$f0 + $tone}] 0
-}
+set window [wholefilter::side_window]
+set tones [wholefilter::side_tones]
 
 # Code from the production trim at 27 C and 1.2 V
 set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]

@@ -18,13 +18,10 @@ set narrowest [dict get [wholefilter::model_bandwidth code31 [wholefilter::model
 # run each, which costs a tenth of the -3 dB search and gives a step within
 # 0.05% of it
 set offset $::wholefilter::trim_offset
-set tones {}
-foreach tone [list -$offset 0 $offset] {
-    lappend tones [expr {$::wholefilter::amplitude / 3.0}] [expr {$::wholefilter::f0 + $tone}] 0
-}
+set tones [wholefilter::side_tones]
 set widths {}
 for {set each 0} {$each < 32} {incr each} {
-    lassign [wholefilter::model_gains step$each [wholefilter::model_parameters $trimmed $each] $tones 10e-6 [expr {1.0 / $offset}]] low centre high
+    lassign [wholefilter::model_gains step$each [wholefilter::model_parameters $trimmed $each] $tones 10e-6 [wholefilter::side_window]] low centre high
     lappend widths [dict get [::punctra::ratio_bandwidth $offset [expr {$low - $centre}] [expr {$high - $centre}]] bandwidth]
 }
 set stepMax 0.0

@@ -5,10 +5,7 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 set offset $::wholefilter::trim_offset
 set settle 8e-6
 
-# Three tones 40 kHz apart are coherent over 25 us. Their peaks add up to
-# the specified 100 mVpp differential.
-set window [expr {1.0 / $offset}]
-set amplitude [expr {$::wholefilter::amplitude / 3.0}]
+set window [wholefilter::side_window]
 
 # Code from the production trim at 27 C and 1.2 V
 set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
@@ -25,11 +22,7 @@ set c [dict get $here c]
 set centres {1mhz 1e6 5mhz 5e6}
 set specs {}
 foreach {label f0} $centres {
-    set tones {}
-    foreach tone [list -$offset 0 $offset] {
-        lappend tones $amplitude [expr {$f0 + $tone}] 0
-    }
-    lappend specs [list tune_$label $here $code $tones $settle $window $f0]
+    lappend specs [list tune_$label $here $code [wholefilter::side_tones $f0] $settle $window $f0]
 }
 set files [wholefilter::tone_runs $specs]
 

@@ -82,11 +82,11 @@ proc ::wholefilter::ngspice_all {decks {jobs 1}} {
     set texts {}
     foreach deck $decks {
         set base [file rootname $deck]
-        set status [string trim [read_file $base.status]]
+        set status [string trim [::punctra::read_file $base.status]]
         if {$status ne "0"} {
             error "ngspice exited with status $status on $deck"
         }
-        set text [read_file $base.log]
+        set text [::punctra::read_file $base.log]
         foreach line [split $text \n] {
             if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {timestep too small} $line]} {
                 error "ngspice reported \"[string trim $line]\" in $base.log"
@@ -102,7 +102,7 @@ proc ::wholefilter::ngspice_all {decks {jobs 1}} {
                 error "the operating point of $deck converged only by the transient fallback"
             }
         }
-        if {![regexp {^([0-9.]+) ([0-9.]+)} [read_file $base.cpu] -> user system]} {
+        if {![regexp {^([0-9.]+) ([0-9.]+)} [::punctra::read_file $base.cpu] -> user system]} {
             error "no CPU time for $deck"
         }
         set cpu [expr {$cpu + $user + $system}]
@@ -124,19 +124,6 @@ proc ::wholefilter::cpu_seconds {} {
 
 proc ::wholefilter::ngspice {deck} {
     return [lindex [ngspice_all [list $deck]] 0]
-}
-
-proc ::wholefilter::read_file {path} {
-    set in [open $path r]
-    set text [read $in]
-    close $in
-    return $text
-}
-
-proc ::wholefilter::write_file {path text} {
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
 }
 
 # Figures printed as "name = value" by a block deck
@@ -163,7 +150,7 @@ proc ::wholefilter::figure {figures name} {
 proc ::wholefilter::block_run {bench name {temp ""} {vdd ""}} {
     variable root
     set dir [rundir]
-    set source [read_file [file join $root benches $bench.sp]]
+    set source [::punctra::read_file [file join $root benches $bench.sp]]
     set source [string map [list {$ROOT} $root] $source]
     set lines [split $source \n]
     set deck "[lindex $lines 0]\n.include [env HEADER]\n"
@@ -173,7 +160,7 @@ proc ::wholefilter::block_run {bench name {temp ""} {vdd ""}} {
     append deck ".include [env NETLIST]\n"
     append deck [join [lrange $lines 1 end] \n]
     set path [file join $dir $name.sp]
-    write_file $path $deck
+    ::punctra::write_file $path $deck
     return [ngspice $path]
 }
 
@@ -266,7 +253,7 @@ proc ::wholefilter::routed_skew {} {
     variable root
     set path [file join $root model routed_delays.params]
     set arrivals [dict create]
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [::punctra::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -420,7 +407,7 @@ wrdata $out v(inp) v(inn) v(outp) v(outn) v(xdut.a) v(xdut.b) i(vdd)
 .end
 "
     set path [file join $dir $name.sp]
-    write_file $path $deck
+    ::punctra::write_file $path $deck
     return [list $path $out]
 }
 
@@ -446,7 +433,7 @@ proc ::wholefilter::tone_runs {specs {jobs 1}} {
 
 # One deck of the bench's own, and the columns that it writes
 proc ::wholefilter::run_deck {path deck out} {
-    write_file $path $deck
+    ::punctra::write_file $path $deck
     file delete $out
     ngspice $path
     if {![file exists $out]} {
@@ -473,6 +460,24 @@ proc ::wholefilter::gain_db {data positive negative freq tstart periods} {
     set in [differential $data v(inp) v(inn) $freq $tstart $periods]
     set out [differential $data $positive $negative $freq $tstart $periods]
     return [::punctra::db [expr {[dict get $out amplitude] / [dict get $in amplitude]}]]
+}
+
+# Tones at f0 - 40 kHz, f0 and f0 + 40 kHz. They are coherent over 25 us,
+# and their peaks add up to the specified 100 mVpp differential.
+proc ::wholefilter::side_tones {{f0 ""}} {
+    variable trim_offset
+    variable amplitude
+    set f0 [centre $f0]
+    set tones {}
+    foreach tone [list -$trim_offset 0 $trim_offset] {
+        lappend tones [expr {$amplitude / 3.0}] [expr {$f0 + $tone}] 0
+    }
+    return $tones
+}
+
+proc ::wholefilter::side_window {} {
+    variable trim_offset
+    return [expr {1.0 / $trim_offset}]
 }
 
 proc ::wholefilter::periods {freq window} {

@@ -59,6 +59,20 @@ proc ::punctra::require_samples {times values} {
     }
 }
 
+# Whole text files
+proc ::punctra::read_file {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc ::punctra::write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
 proc ::punctra::db {value} {
     require_positive "value for dB" $value
     return [expr {20.0 * log10($value)}]
