@@ -37,13 +37,15 @@ proc transistor_ratio {code} {
 set search [::punctra::trim_search transistor_ratio [dict get $modelTrim target]]
 set code [dict get $search code]
 
-# Response at the chosen code: six tones 20 kHz apart, fitted, and the width
-# from the two ratios at f0 - 40 kHz and f0 + 40 kHz
-set offsets {-60e3 -40e3 -20e3 0 20e3 40e3}
-set levels [gains response $code $offsets 50e-6]
+# Response at the chosen code: six tones in two runs of three (the coil
+# takes three), fitted, and the width from the two ratios at f0 - 40 kHz
+# and f0 + 40 kHz
+lassign [gains side $code [list -$offset 0 $offset] [expr {1.0 / $offset}]] lower centre upper
+set between [gains between $code {-60e3 -20e3 20e3} 50e-6]
+set offsets [list -60e3 -$offset -20e3 0 20e3 $offset]
+set levels [list [lindex $between 0] $lower [lindex $between 1] $centre [lindex $between 2] $upper]
 set fit [::punctra::resonance_fit [lmap tone $offsets {expr {$f0 + $tone}}] $levels]
-set centre [lindex $levels 3]
-set ratios [::punctra::ratio_bandwidth $offset [expr {[lindex $levels 1] - $centre}] [expr {[lindex $levels 5] - $centre}]]
+set ratios [::punctra::ratio_bandwidth $offset [expr {$lower - $centre}] [expr {$upper - $centre}]]
 
 puts "trim_code_model = [dict get $modelTrim code]"
 puts "trim_code = $code"

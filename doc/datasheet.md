@@ -23,7 +23,7 @@ Each coil leg runs through its half of the trim array to a switch node (a or b).
 | outp, outn | out | buffered filter outputs, about 0.3 V plus one PMOS VSG, for 1 pF each |
 | vcm | out | common mode for the coil's centre tap, VDD/4 |
 | clk4 | in | clock at 4·f0, 4 to 20 MHz, CMOS levels |
-| rst_n | in | asynchronous reset, active low; low opens every switch |
+| rst_n | in | asynchronous reset, active low, which opens every switch |
 | trim[4:0] | in | static bandwidth code, 0 is the widest band |
 | ibias | in | 10 uA drawn out of the pin by the chip's bias generator |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -35,6 +35,7 @@ After power-up, hold rst_n low until vdd and ibias are settled and clk4 runs, th
 The capacitors charge to the common mode through the legs when reset is released. On the drawn core at slow_cold, the output tone is within 0.1 dB of its final value 19 us after the end of a 10 us supply ramp (doc/records.md, power-up).
 
 The trim code must be held static. Code 0 bypasses every unit segment (the lowest R and the widest band), and each code step adds about 638 Ω to each leg (Ru) on top of R0 = 26.35 kΩ at typical, about 2.5% of bandwidth per step at the lowest codes.
+
 ## Electrical characteristics
 
 At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from `signoff run signoff/punctra.toml` on 2026-12-23, except the noise (the noise bench, same day). Transistor figures hold the extracted core with the other blocks as schematics, and model figures take their parameters from block runs on the same netlists.

@@ -88,6 +88,10 @@ model/punctra_model.sv steps the four capacitors and the two switch nodes from o
 
 **Bandwidth steps from three tones.** model_trim takes the band at codes 0 and 31 from both −3 dB points, and the steps between all 32 codes from the width of three tones 40 kHz apart. The −3 dB search at every code would have cost about 50 CPU seconds in each of the bench's 28 runs.
 
+**Trim tones in short windows.** The first `make trim-transistors` on the drawn core kept single tones of 100 mVpp with 8 us of settle and a 4 us window. Its ratio at code 13 came out 0.053 dB above the three-tone run of trim_check, and the level at f0 + 40 kHz moved by 0.067 dB between the two halves of its window, because the start from the closed-form steady state leaves a transient near f0 that a 4 us window cannot separate from a tone 40 kHz away. The bench now reads both trim tones in one 25 us window, as the production test does (doc/records.md).
+
+**Build of the trim fault.** The planted fault of the trim array first rebuilt only the netlists, but model_trim also needs the model, the RTL and the core layout in the copy. Its build is `make all`.
+
 ## Phase generator
 
 **Skew of ph3.** The next-state logic reads ph0 to ph2 but not ph3, so in the first routed result ph3 left about 150 ps ahead of the others at slow, 120 ps of skew against the quarter of the smallest gap (47.7 ps). A hook after global placement (flow/punctra_phasegen/balance_phases.tcl) moves those loads behind the port buffers, so each register drives its port buffer alone. The skew is now 4.3 ps at slow and 3.8 ps at fast.
