@@ -38,6 +38,20 @@ Attempt 2 is the design in CI (slow_cold there: 0.058 dB). Three scratch runs at
 
 The first run on the drawn core kept the bench's single tones of 100 mVpp, 8 us of settle and a 4 us window. With the model's target of −3.2159 dB it chose code 13 (ratio −3.2254 dB) and fitted 79.26 kHz, in 1832 CPU seconds. Its ratio at code 13 was 0.053 dB above that of the three-tone run of trim_check at the same code (−3.2782 dB), and the gain at f0 + 40 kHz read in two 2 us halves of its window differed by 0.067 dB, so single tones in a short window were not settled enough for the trim. The bench now reads both trim tones in one 25 us window after 8 us, as the production test does.
 
+A second run with that change searched codes 15, 7, 11, 13 and 12 and then stopped with a Tcl error, because its response step put six tones on the coil, which takes three. The step now runs the six tones in two runs of three. The third run:
+
+| Figure | Value |
+|---|---|
+| Code from the model's trim | 13 |
+| Code from the transistor trim | 12 |
+| Ratios on the way, against the target of −3.2159 dB | −3.4163 (code 15), −2.7736 (7), −3.1007 (11), −3.2624 (13), −3.1880 dB (12) |
+| Centre of the fitted response | f0 − 2.08 kHz |
+| Peak gain at the outputs | −2.50 dB |
+| −3 dB bandwidth from the two ratios at f0 ± 40 kHz | 80.35 kHz (+0.44% from 80 kHz) |
+| −3 dB bandwidth from the fit of six tones | 80.47 kHz |
+
+The transistor trim lands one code below the model's, as trim_check shows in CI, and both codes give a band within ±2% of 80 kHz. It took 2309 CPU seconds. The ratio at code 13 here (−3.2624 dB, two tones of 50 mVpp) lies 0.016 dB above the three-tone reading of trim_check (three tones of 33 mVpp).
+
 ## Block benches at the crossings (make crossings, 2026-12-22, first cut)
 
 The crossings of the specified ranges that the corners do not reach, run with tests/cases/crossings.toml. Every project row holds at each.
