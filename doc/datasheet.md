@@ -60,7 +60,7 @@ At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over t
 | Break-before-make gap at the switch gates | | ≥ 100 ps | 195.9 ps | 322.5 ps | 195.9 ps (fast_cold) | extracted core |
 | Output noise density at f0, one phase held | outp − outn | | 14.1 nV/√Hz | 17.3 nV/√Hz | 21.1 nV/√Hz (slow_hot) | .noise estimate |
 
-With the code held from 27 C and 1.2 V the band stays between 77.4 and 81.0 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 4, 13 and 25 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 38.1 dB, so the gap must never close (see Clock).
+With the code held from 27 C and 1.2 V the band stays between 77.4 and 81.0 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 4, 13 and 25 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 38.1 dB, so the gap must never close (see the clock under Connecting the macro).
 
 ### Bandwidth against f0
 
@@ -88,6 +88,7 @@ The model's response from 100 kHz to 20 MHz. The filter passes again at 3·f0 (a
 ![Trimmed bandwidth against temperature and supply](punctra_bandwidth.png)
 
 The bandwidth after trim at 27 C and 1.2 V, with the code held, against temperature at 1.08 V and 1.32 V for each process corner (model).
+
 ## Production trim
 
 The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 at 16 MHz), and the code is then held over supply and temperature.
@@ -97,7 +98,7 @@ The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 a
 3. Binary-search the code: the ratio falls as the code rises. Keep the largest code whose ratio is at or above the target and the smallest code below it.
 4. Of those two codes, keep the one whose ratio is nearer the target, the lower code on a tie, and write it to the part.
 
-The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the model at typical. A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part.
+The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the model at typical. A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistor filter at typical the procedure chooses code 12 and gives 80.35 kHz, one code below the model's choice (make trim-transistors, doc/records.md).
 
 ## Noise
 
