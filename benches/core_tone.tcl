@@ -69,4 +69,4 @@ wrdata $out v(inp) v(inn) v(a) v(b)
 set data [wholefilter::run_deck [file join $dir core.sp] $deck $out]
 set gain [wholefilter::gain_db $data v(a) v(b) $f0 $settle [wholefilter::periods $f0 $window]]
 puts [format "gain_f0_db = %.4f" $gain]
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

@@ -70,13 +70,3 @@ proc ::logic::sim_figures {log} {
     }
     return [figures $text]
 }
-
-# Process times of the children that have ended, from /proc
-proc ::logic::children_cpu {} {
-    # cutime and cstime after the parenthesised name, in clock ticks
-    set text [::punctra::read_file /proc/self/stat]
-    set rest [string range $text [expr {[string last ")" $text] + 2}] end]
-    set fields [split $rest " "]
-    set ticks [expr {[lindex $fields 13] + [lindex $fields 14]}]
-    return [expr {double($ticks) / [exec getconf CLK_TCK]}]
-}

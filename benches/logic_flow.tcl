@@ -13,7 +13,7 @@ if {[lindex $argv 0] eq "-write" && [llength $argv] == 2} {
 }
 
 set start [clock milliseconds]
-set cpu_before [logic::children_cpu]
+set cpu_before [::punctra::cpu_seconds]
 
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($name)] || ![file isdirectory $::env($name)]} {
@@ -154,4 +154,4 @@ foreach corner {slow fast} {
 }
 puts [format "routed_delay_drift_ps = %.3f" $drift]
 puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $start) / 1000.0}]]
-puts [format "cpu_s = %.1f" [expr {[logic::children_cpu] - $cpu_before}]]
+puts [format "cpu_s = %.1f" [expr {[::punctra::cpu_seconds] - $cpu_before}]]

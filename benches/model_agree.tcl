@@ -48,4 +48,4 @@ foreach {label gains} [list transistors $transistors model $model] {
     set fit [::punctra::ratio_bandwidth $offset [expr {$low - $centre}] [expr {$high - $centre}]]
     puts [format "bw_%s_khz = %.3f" $label [expr {[dict get $fit bandwidth] / 1e3}]]
 }
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

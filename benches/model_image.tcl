@@ -36,4 +36,4 @@ foreach overlap {10e-12 20e-12} {
     puts [format "image_overlap%.0fps_db = %.3f" [expr {$overlap * 1e12}] [rejection overlap $overlapped]]
 }
 puts [format "gap01_ps = %.1f" [expr {1e12 * ([dict get $model on1] - [dict get $model off0])}]]
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

@@ -133,4 +133,4 @@ foreach name {vcm vcm_steady cm tone} {
             $name [dict get $bands $name] [expr {($time - $ramp) * 1e6}] [expr {([lindex $times end] - $time) * 1e6}]]
     }
 }
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

@@ -32,4 +32,4 @@ foreach offset {0 20e3 -20e3 40e3 -40e3 80e3 -80e3} {
 
 puts "trim_code = $code"
 puts [format "closed_form_error_db = %.4f" [::punctra::largest_deviation $errors]]
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

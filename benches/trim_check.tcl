@@ -43,4 +43,4 @@ puts "nearest_code = $nearest"
 puts "nearest = [expr {$nearest == $code}]"
 puts [format "trim_target_db = %.4f" $target]
 puts [format "bw_khz = %.3f" [expr {$width($code) / 1e3}]]
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

@@ -6,10 +6,7 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 if {[wholefilter::env CORNER] ne "typ"} {
     error "the trim target is set at the typical corner, not [wholefilter::env CORNER]"
 }
-set f0 $::wholefilter::f0
-set offset $::wholefilter::trim_offset
 set wanted $::wholefilter::target_bandwidth
-set amplitude $::wholefilter::amplitude
 
 # Both legs scaled from the middle code, so every part but the leg stays as run
 set typical [wholefilter::block_parameters typical]
@@ -48,10 +45,9 @@ if {abs($scaleWidth - $wanted) >= 25.0} {
     error "no leg scale gave $wanted Hz within 25 Hz, last $scaleWidth Hz"
 }
 
-set tones [list [expr {$amplitude / 2.0}] $f0 0 [expr {$amplitude / 2.0}] [expr {$f0 + $offset}] 0]
-lassign [wholefilter::model_gains target [scaled $scale] $tones 10e-6 [expr {1.0 / $offset}]] centre edge
+lassign [wholefilter::trim_ratio target [scaled $scale]] centre ratio
 
-puts [format "trim_target_db = %.5f" [expr {$edge - $centre}]]
+puts [format "trim_target_db = %.5f" $ratio]
 puts [format "bw_khz = %.4f" [expr {$scaleWidth / 1e3}]]
 puts [format "rleg_ohm = %.1f" [expr {$scale * 0.5 * ([dict get $middle rleg_a] + [dict get $middle rleg_b])}]]
 puts [format "gain_f0_db = %.4f" $centre]

@@ -54,4 +54,4 @@ foreach {label f0} $centres file $files {
     puts [format "shift_expected_%s_khz = %.3f" $label [expr {$expected_shift / 1e3}]]
     puts [format "sharing_%s = %.4f" $label $share]
 }
-puts [format "cpu_s = %.1f" [wholefilter::cpu_seconds]]
+puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

@@ -20,8 +20,8 @@ namespace eval ::wholefilter {
     variable trim_offset 40e3
     variable target_bandwidth 80e3
 
-    # CPU seconds of every ngspice run of this bench
-    variable cpu 0.0
+    # Routed skew of the phase edges, read once from its file
+    variable skew ""
 }
 # make trim-target writes the trim target, so its own run goes without one
 if {![info exists ::making_trim_target]} {
@@ -63,15 +63,13 @@ proc ::wholefilter::rundir {} {
     return $dir
 }
 
-# ngspice runs, JOBS at a time; a non-zero exit, an error line or a missing
-# CPU time fails the bench. bash's time keyword gives the CPU time of each.
+# ngspice runs, JOBS at a time; a non-zero exit or an error line fails the bench
 proc ::wholefilter::ngspice_all {decks {jobs 1}} {
-    variable cpu
     for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set script "TIMEFORMAT='%U %S'"
+        set script ""
         foreach deck [lrange $decks $first [expr {$first + $jobs - 1}]] {
             set base [file rootname $deck]
-            append script "\n( cd [list [file dirname $deck]] && { time ngspice -b [list $deck] >[list $base.log] 2>&1 ; } 2>[list $base.cpu] ; echo \$? >[list $base.status] ) &"
+            append script "( cd [list [file dirname $deck]] && ngspice -b [list $deck] >[list $base.log] 2>&1 ; echo \$? >[list $base.status] ) &\n"
         }
         append script "\nwait"
         if {[catch {exec bash -c $script} message]} {
@@ -102,24 +100,9 @@ proc ::wholefilter::ngspice_all {decks {jobs 1}} {
                 error "the operating point of $deck converged only by the transient fallback"
             }
         }
-        if {![regexp {^([0-9.]+) ([0-9.]+)} [::punctra::read_file $base.cpu] -> user system]} {
-            error "no CPU time for $deck"
-        }
-        set cpu [expr {$cpu + $user + $system}]
         lappend texts $text
     }
     return $texts
-}
-
-# CPU time of this process and of every child that it waited for (ngspice
-# through bash, and vvp), from the kernel's count in clock ticks
-proc ::wholefilter::cpu_seconds {} {
-    set in [open /proc/self/stat r]
-    set stat [read $in]
-    close $in
-    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
-    lassign [lrange $fields 11 14] user system childUser childSystem
-    return [expr {($user + $system + $childUser + $childSystem) / double([exec getconf CLK_TCK])}]
 }
 
 proc ::wholefilter::ngspice {deck} {
@@ -251,6 +234,10 @@ proc ::wholefilter::model_parameters {parameters code} {
 # mean of all eight, at the flow's corner for this process (both at typical)
 proc ::wholefilter::routed_skew {} {
     variable root
+    variable skew
+    if {$skew ne ""} {
+        return $skew
+    }
     set path [file join $root model routed_delays.params]
     set arrivals [dict create]
     foreach line [split [::punctra::read_file $path] \n] {
@@ -280,7 +267,8 @@ proc ::wholefilter::routed_skew {} {
         }
     }
     set mean [expr {[tcl::mathop::+ {*}[dict values $edges]] / 8.0}]
-    return [dict map {key value} $edges {expr {$value - $mean}}]
+    set skew [dict map {key value} $edges {expr {$value - $mean}}]
+    return $skew
 }
 
 proc ::wholefilter::model_dir {} {
@@ -313,14 +301,19 @@ proc ::wholefilter::model_bandwidth {name model {f0 ""}} {
     return [::punctra::model_bandwidth [model_vvp] $model [model_dir] $name [centre $f0]]
 }
 
-# Trim tones at f0 and f0 + 40 kHz, coherent over 25 us
-proc ::wholefilter::model_ratio {parameters code} {
+# Ratio of the trim tones at f0 + 40 kHz and f0 on a model, which share the
+# specified 100 mVpp and are coherent over 25 us
+proc ::wholefilter::trim_ratio {name model} {
     variable f0
     variable trim_offset
     variable amplitude
     set tones [list [expr {$amplitude / 2.0}] $f0 0 [expr {$amplitude / 2.0}] [expr {$f0 + $trim_offset}] 0]
-    lassign [model_gains trim_code$code [model_parameters $parameters $code] $tones 10e-6 [expr {1.0 / $trim_offset}]] centre edge
-    return [expr {$edge - $centre}]
+    lassign [model_gains $name $model $tones 10e-6 [expr {1.0 / $trim_offset}]] centre edge
+    return [list $centre [expr {$edge - $centre}]]
+}
+
+proc ::wholefilter::model_ratio {parameters code} {
+    return [lindex [trim_ratio trim_code$code [model_parameters $parameters $code]] 1]
 }
 
 # Production trim on the model with block parameters at 27 C, 1.2 V. The

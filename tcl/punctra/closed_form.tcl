@@ -64,24 +64,6 @@ proc ::punctra::bandwidth {r c {sharing 0}} {
     return [expr {(1.0 + $sharing) / ($pi * $r * $c)}]
 }
 
-# Loop resistance that gives a band BANDWIDTH wide with capacitance C and Cp.
-# The width is (1 + 2 R Cp f0)/(pi R C), which is linear in 1/R.
-proc ::punctra::resistance_for_bandwidth {bandwidth c cp f0} {
-    variable pi
-    require_positive BANDWIDTH $bandwidth
-    require_positive C $c
-    require_number CP $cp
-    if {$cp < 0} {
-        error "CP must not be negative, got $cp"
-    }
-    require_positive F0 $f0
-    set floor [expr {2.0 * $cp * $f0 / ($pi * $c)}]
-    if {$bandwidth <= $floor} {
-        error "no resistance gives $bandwidth Hz: Cp alone widens the band to $floor Hz"
-    }
-    return [expr {1.0 / ($pi * $c * ($bandwidth - $floor))}]
-}
-
 proc ::punctra::ratio_db {f0 offset r c {sharing 0}} {
     set edge [closed_form [expr {$f0 + $offset}] $f0 $r $c "" $sharing]
     set center [closed_form $f0 $f0 $r $c "" $sharing]

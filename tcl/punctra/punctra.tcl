@@ -73,6 +73,15 @@ proc ::punctra::write_file {path text} {
     close $out
 }
 
+# CPU time of this process and of every child that it waited for, from the
+# kernel's count in clock ticks
+proc ::punctra::cpu_seconds {} {
+    set stat [read_file /proc/self/stat]
+    set fields [split [string range $stat [expr {[string last ")" $stat] + 2}] end]]
+    lassign [lrange $fields 11 14] user system childUser childSystem
+    return [expr {($user + $system + $childUser + $childSystem) / double([exec getconf CLK_TCK])}]
+}
+
 proc ::punctra::db {value} {
     require_positive "value for dB" $value
     return [expr {20.0 * log10($value)}]

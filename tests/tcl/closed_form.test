@@ -85,19 +85,6 @@ test closed-3.5 {the edges lie 3.01 dB under the moved peak} -body {
     list [expr {$upper - $peak}] [expr {$lower - $peak}]
 } -match near -result {-3.0103 1e-4 -3.0103 1e-4}
 
-test closed-3.8 {resistance for 80 kHz with no Cp is 1/(pi BW C)} -body {
-    punctra::resistance_for_bandwidth 80e3 100e-12 0 4e6
-} -match near -result {39788.7 0.1}
-
-test closed-3.9 {resistance for 80 kHz with 100 fF gives back 80 kHz} -body {
-    set r [punctra::resistance_for_bandwidth 80e3 100e-12 100e-15 4e6]
-    list $r [punctra::bandwidth $r 100e-12 [punctra::sharing $r 100e-15 4e6]]
-} -match near -result {41096.9 0.1 80000.0 1e-6}
-
-test closed-3.10 {a band narrower than Cp allows fails} -body {
-    punctra::resistance_for_bandwidth 2e3 100e-12 100e-15 4e6
-} -returnCodes error -match glob -result {*Cp alone widens*}
-
 test closed-3.6 {negative sharing fails} -body {
     punctra::closed_form 4e6 4e6 $loop 100e-12 "" -0.01
 } -returnCodes error -result {SHARING must not be negative, got -0.01}
