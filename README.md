@@ -17,7 +17,7 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From the `signoff run` of both configurations inside `.ci/run` on a clean clone, 2026-12-23 (commit 46a60e3, 213 passed, 0 failed), worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. The real-number model takes its parameters from block runs at the same corner and sample. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the two open items of signoff/pending.
+From the `signoff run` of both configurations inside `.ci/run` on a clean clone, 2026-12-23 (commit 41722d3, 210 passed, 0 failed; earlier clean-clone runs on 46a60e3 and cc6cd23 printed the same worst figures), worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. The real-number model takes its parameters from block runs at the same corner and sample. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the two open items of signoff/pending.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|

@@ -24,4 +24,4 @@ CPU seconds of one run of each bench on this machine, one thread for each ngspic
 | powerup | the block runs for the trim, one whole-filter run of 60 us from a supply ramp at slow_cold (outside CI, on the closed-form trim) | 446 |
 | trim_transistors | the trim search on transistors at typ, two tones per run, and six tones at the chosen code (outside CI) | 2309 |
 
-A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults and the core's own configuration, about 190 CPU minutes. That `.ci/run` took 2089 s of wall time on 8 cores, build and Tcl tests included, while `make plots` and `make trim-transistors` ran beside it on up to four cores. The next clean-clone run (commit cc6cd23, the same benches) took 1962 s with nothing else running and printed the same worst figures. trim_check and response are the longest single benches. `.ci/run` prints the wall time of every CI run.
+A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults and the core's own configuration, about 190 CPU minutes. That `.ci/run` took 2089 s of wall time on 8 cores, build and Tcl tests included, while `make plots` and `make trim-transistors` ran beside it on up to four cores. The next clean-clone run (commit cc6cd23, the same benches) took 1962 s with nothing else running and printed the same worst figures. The last one (commit 41722d3, with one CPU reader for all benches and no change to any deck) took 1985 s and again printed the same worst figures. trim_check and response are the longest single benches. `.ci/run` prints the wall time of every CI run.

@@ -98,7 +98,7 @@ The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 a
 3. Binary-search the code: the ratio falls as the code rises. Keep the largest code whose ratio is at or above the target and the smallest code below it.
 4. Of those two codes, keep the one whose ratio is nearer the target, the lower code on a tie, and write it to the part.
 
-The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the model at typical. A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistor filter at typical the procedure chooses code 12 and gives 80.35 kHz, one code below the model's choice (make trim-transistors, doc/records.md).
+The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the model at typical (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistor filter at typical the procedure chooses code 12 and gives 80.35 kHz, one code below the model's choice (make trim-transistors, doc/records.md).
 
 ## Noise
 

@@ -76,7 +76,7 @@ model/punctra_model.sv steps the four capacitors and the two switch nodes from o
 
 **Followers at the switch nodes.** A PMOS follower driving 1 pF has a negative input conductance, which grows with the square of frequency: −9.7 nS at 1 MHz, −2.3 uS at 16.75 MHz and −6.4 uS at 32.5 MHz (AC run of the outbuf bench at typ, 2026-12-23). Its input capacitance also rises, from 8.7 fF at 1 MHz to 33 fF at 32.5 MHz. The switch nodes carry a staircase with steps at 4·f0, so the followers put energy back at the harmonics of 16 MHz that the model takes no notice of. A scratch run at typ with ideal leg resistors and the followers replaced by 8.7 fF read the band at 90.0 kHz, against 78.6 kHz with the followers and 80.1 kHz on the model. So the followers move the band by about 14%, and another effect in the core of about the same size but opposite sign goes unexplained. That is why we keep the model's gap to the transistors as an open item rather than tune the model to it. The model would need each follower as a state of its own (its gate-source capacitance, its load and its transconductance), and the core's remaining effect must be found first.
 
-**Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). The target is −3.2159 dB. Because the model's band is 1.3% wider than the transistors', the model puts the typical code at 13 while code 12 has the transistor ratio nearest the target (trim_check). Both codes give a band inside the specification's ±10%.
+**Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). The target is −3.2159 dB (`make trim-target`, 2026-12-23). Because the model's band is 1.3% wider than the transistors', the model puts the typical code at 13 while code 12 has the transistor ratio nearest the target (trim_check). Both codes give a band inside the specification's ±10%.
 
 **Swallowed gate pulses.** A testbench that masked ph for one instant left a switch closed for good. A pulse shorter than the difference between the turn-on and turn-off delays scheduled its turn-off before its turn-on. The turn-off now waits for the turn-on.
 
