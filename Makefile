@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target crossings powerup routed-delays plots
 
 all: netlists rtl model layout
 
@@ -37,16 +37,22 @@ $(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s punctra_model_tb -o $@ $(MODEL_SOURCES)
 
-# The core layout takes about a second, so it is drawn again on every call.
+# Each layout takes seconds, so every one is drawn again on every call.
 # Magic exits with 0 even when the script stops on a Tcl error, so the old GDS
 # is removed first and the recipe checks that a new one was written.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := punctra_core
+LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 
-layout:
-	@mkdir -p $(BUILD)/layout
-	@rm -f $(BUILD)/layout/punctra_core.gds
-	magic -rcfile $(MAGICRC) -dnull -noconsole layout/punctra_core.tcl </dev/null >$(BUILD)/layout/punctra_core.log 2>&1
-	@test -s $(BUILD)/layout/punctra_core.gds || { cat $(BUILD)/layout/punctra_core.log; echo "no layout of punctra_core"; exit 1; }
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl FORCE
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -rcfile $(MAGICRC) -dnull -noconsole $< </dev/null >$(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "no layout of $*"; exit 1; }
+
+FORCE:
 
 layout-png: layout
 	klayout -zz -r layout/punctra_core_png.py -rd gds=$(BUILD)/layout/punctra_core.gds \
