@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
 
 all: netlists rtl model layout
 
@@ -81,6 +81,13 @@ clean:
 trim-transistors: all
 	signoff sim signoff/punctra.toml trim_transistors --corner typ --samples 0 \
 	  --out $(BUILD)/signoff/trim_transistors
+
+# Image rejection of the model against its own circuit with ideal switches,
+# slow_cold at 1.08 V, the mismatch samples of model_image, outside CI.
+# Recorded in doc/records.md.
+image-ideal: all
+	signoff sim signoff/punctra.toml image_ideal --corner slow_cold --samples 6 -j 3 \
+	  --out $(BUILD)/signoff/image_ideal
 
 # Block benches at the crossings of the ranges (fast and hot at low supply,
 # slow and cold at high supply, passives against transistors), outside CI

@@ -193,6 +193,12 @@ module punctra_model (
   // The node voltage, with Cp settled, is a fixed mix of these
   real gain_held[2], gain_spread[2], gain_input[2];
 
+  // With two switches on, Cp settles through both in about 10 ps, as long as
+  // a short overlap itself, so the node keeps its own deviation from the mix
+  // above. It decays with Cp over the node's conductance and pours its charge
+  // into both capacitors in the ratio of their switch conductances.
+  real deviation[2], tau_node[2];
+
   function real steady_at(int node, real t);
     steady_at = 0.0;
     for (int i = 0; i < tones; i++)
@@ -286,6 +292,7 @@ module punctra_model (
           gain_held[node] = (1.0 / r0 + 1.0 / r1) / conductance;
           gain_spread[node] = (c[k] / r0 - c[j] / r1) / (total * conductance);
           gain_input[node] = side / (rleg * conductance);
+          tau_node[node] = cp / conductance;
         end
       endcase
     end
@@ -311,6 +318,10 @@ module punctra_model (
       next_b += steady_re[1][i] * re - steady_im[1][i] * im;
     end
 
+    if (node_count[0] == 2) begin
+      pour(0, dt);
+      pour(1, dt);
+    end
     held[0] = next_a + (held[0] - steady_now[0]) * decay(dt, tau[0]);
     held[1] = next_b + (held[1] - steady_now[1]) * decay(dt, tau[1]);
     if (node_count[0] == 2) begin
@@ -319,20 +330,39 @@ module punctra_model (
     end
     steady_now[0] = next_a;
     steady_now[1] = next_b;
-    va = gain_held[0] * held[0] + gain_spread[0] * spread[0] + gain_input[0] * vin;
-    vb = gain_held[1] * held[1] + gain_spread[1] * spread[1] + gain_input[1] * vin;
+    va = node_voltage(0);
+    vb = node_voltage(1);
     state_time = t;
   endtask
 
-  // A closing switch first shares charge with the node,
-  // v = (C vc + Cp vnode)/(C + Cp)
+  function real node_voltage(int node);
+    return gain_held[node] * held[node] + gain_spread[node] * spread[node]
+        + gain_input[node] * vin + deviation[node];
+  endfunction
+
+  // Charge of the node's deviation over dt into the two capacitors on it,
+  // q = deviation tau_node (1 - exp(-dt/tau_node)) / Rsw for each
+  task pour(int node, real dt);
+    int j, k;
+    real settled, charge_j, charge_k;
+    j = node_cap[node][0];
+    k = node_cap[node][1];
+    settled = deviation[node] * tau_node[node] * (1.0 - decay(dt, tau_node[node]));
+    charge_j = settled / node_rsw[node][0];
+    charge_k = settled / node_rsw[node][1];
+    held[node] += (charge_j + charge_k) / (c[j] + c[k]);
+    spread[node] += charge_j / c[j] - charge_k / c[k];
+    deviation[node] *= decay(dt, tau_node[node]);
+  endtask
+
+  // A node left with one capacitor shares its charge with it at once,
+  // v = (C vc + Cp vnode)/(C + Cp), since Cp then settles within 20 ps of
+  // a phase tens of nanoseconds long
   task share(int cap, int node);
-    real cp, node_voltage;
+    real cp, now;
     cp = node ? cp_b : cp_a;
-    node_voltage = node ? vb : va;
-    vc[cap] = (c[cap] * vc[cap] + cp * node_voltage) / (c[cap] + cp);
-    if (node) vb = vc[cap];
-    else va = vc[cap];
+    now = node ? vb : va;
+    vc[cap] = (c[cap] * vc[cap] + cp * now) / (c[cap] + cp);
   endtask
 
   // Switch events, openings first so that a handover at one instant is clean
@@ -344,14 +374,23 @@ module punctra_model (
     release_node(1);
     closed &= next;
     for (int k = 0; k < 4; k++)
-      if (next[k] === 1'b1 && !closed[k]) begin
-        closed[k] = 1'b1;
-        share(k, 0);
-        share((k + 2) % 4, 1);
-      end
+      if (next[k] === 1'b1) closed[k] = 1'b1;
+
+    // One capacitor left on: Cp shares with it now. Two on: the node keeps
+    // its voltage and settles on its own.
+    if ($countones(closed) == 1)
+      for (int k = 0; k < 4; k++)
+        if (closed[k]) begin
+          share(k, 0);
+          share((k + 2) % 4, 1);
+        end
     connect();
-    va = gain_held[0] * held[0] + gain_spread[0] * spread[0] + gain_input[0] * vin;
-    vb = gain_held[1] * held[1] + gain_spread[1] * spread[1] + gain_input[1] * vin;
+    for (int node = 0; node < 2; node++) begin
+      deviation[node] = 0.0;
+      if (node_count[node] == 2) deviation[node] = (node ? vb : va) - node_voltage(node);
+    end
+    va = node_voltage(0);
+    vb = node_voltage(1);
   endtask
 
   // Gate edges delayed per phase, as transport delays so that long ones

@@ -195,6 +195,29 @@ test model-4.4 {a swapped edge turns a gap into an overlap} -body {
     list [expr {$gap < -60.0}] $overlap
 } -match near -result {1 0 -16.66 0.5}
 
+# With Cp the node settles through both switches of an overlap in about
+# 9 ps, as long as the overlap itself. Known answers from an ngspice run of
+# the same circuit with ideal switches (tcl/punctra/ideal.tcl), Rsw = 140 Ohm,
+# Cp = 128 fF: -66.41 dB with phase 1 on 100 ps late, -49.73 dB with 10 ps
+# of overlap. A node taken as settled at once reads -41.8 dB for the latter.
+test model-4.5 {one skewed edge with Cp, ideal switches -66.41 dB} -body {
+    image_db image_skew_cp [with [ideal 140 128e-15] on1 100e-12]
+} -match near -result {-66.41 0.5}
+
+test model-4.6 {10 ps of overlap with Cp, ideal switches -49.73 dB} -body {
+    image_db image_overlap_cp [with [ideal 140 128e-15] off0 10e-12]
+} -match near -result {-49.73 0.5}
+
+test model-4.7 {the ideal-switch deck reads the same 10 ps overlap} -body {
+    lassign [punctra::ideal_outputs [with [ideal 140 128e-15] off0 10e-12] $scratch ideal_overlap $f0 \
+        [list 0.1 [expr {$f0 + 20e3}] 0.0] 100e-6 50e-6 [list [expr {$f0 + 20e3}] [expr {$f0 - 20e3}]]] tone image
+    expr {20.0 * log10($image / $tone)}
+} -match near -result {-49.73 0.1}
+
+test model-4.8 {the ideal-switch deck needs every part} -body {
+    punctra::ideal_deck [dict remove [ideal] cp_b] $f0 {0.1 4e6 0} 1e-6
+} -returnCodes error -result {model parameter cp_b is missing}
+
 # Reading of a tone beside staircase products. The tone is 0.07 V at
 # f0 + 2.5 kHz and 30 degrees, with products of 20 mV at 3 f0 - 2.5 kHz and
 # 10 mV at 5 f0 + 2.5 kHz, sampled 64 times a period of f0 for 15 us.
