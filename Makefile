@@ -9,9 +9,9 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model phasegen-cells layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
 
-all: netlists rtl model layout
+all: netlists rtl model phasegen-cells layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,25 @@ rtl: $(BUILD)/rtl/punctra_phasegen.vvp
 $(BUILD)/rtl/punctra_phasegen.vvp: rtl/punctra_phasegen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Phase generator on the kit's standard cells, for the benches that run it as
+# transistors: Yosys maps the RTL onto sg13g2_stdcell at typical, and
+# spice/phasegen_cells.tcl writes the SPICE subcircuit of that netlist.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PHASEGEN_PORTS := clk4 rst_n ph0 ph1 ph2 ph3 vdd vss
+
+phasegen-cells: $(BUILD)/phasegen/punctra_phasegen_cells.spice
+
+$(BUILD)/phasegen/punctra_phasegen_synth.v: rtl/punctra_phasegen.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_slang $<; synth -top punctra_phasegen -flatten; \
+	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean -purge; \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
+	  write_verilog -noattr -noexpr $@"
+
+$(BUILD)/phasegen/punctra_phasegen_cells.spice: $(BUILD)/phasegen/punctra_phasegen_synth.v spice/phasegen_cells.tcl
+	tclsh spice/phasegen_cells.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ punctra_phasegen "$(PHASEGEN_PORTS)"
 
 MODEL_SOURCES := model/punctra_model.sv model/punctra_model_tb.sv rtl/punctra_phasegen.sv
 

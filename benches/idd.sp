@@ -1,9 +1,8 @@
-Punctra supply current with the clock running
+Punctra supply current with the clock running, phase generator on standard cells
 .include $ROOT/spice/punctra.spice
+.include $ROOT/build/phasegen/punctra_phasegen_cells.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/coil.inc
-* ngspice lowercases this line, so the RTL is linked into the run folder
-* under a lowercase name before the transient (see .control)
-.model punctra_phasegen_rtl d_cosim simulation="ivlng" sim_args=["punctra_phasegen.vvp"] delay=100p
 .param period={1/16meg}
 
 vdd vdd 0 {vdd}
@@ -28,7 +27,6 @@ cloadn outn 0 1p
 .csparam supply={vdd}
 
 .control
-shell ln -sf $ROOT/build/rtl/punctra_phasegen.vvp punctra_phasegen.vvp
 save i(vdd) v(xdut.xcore.ph0)
 tran 0.5n 3u 0 2n
 

@@ -40,6 +40,7 @@ set deck "* Punctra power-up
 .include [wholefilter::env HEADER]
 .include [wholefilter::env NETLIST]
 .include $root/spice/punctra.spice
+.include $root/spice/punctra_phasegen.spice
 .include $root/benches/coil.inc
 .model punctra_phasegen_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"punctra_phasegen.vvp\"\] delay=100p
 

@@ -374,6 +374,7 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
 .include [env HEADER]
 .include [env NETLIST]
 .include $root/spice/punctra.spice
+.include $root/spice/punctra_phasegen.spice
 .include $root/benches/coil.inc
 .model punctra_phasegen_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"punctra_phasegen.vvp\"\] delay=100p
 

@@ -1,5 +1,6 @@
 * Punctra top level: 4-path switched-RC bandpass filter
-.include punctra_phasegen.spice
+* The deck includes one view of punctra_phasegen: the RTL through d_cosim
+* (punctra_phasegen.spice) or the standard cells (make phasegen-cells).
 .include punctra_wires.spice
 
 .subckt punctra inp inn outp outn vcm clk4 rst_n trim4 trim3 trim2 trim1 trim0 ibias vdd vss
