@@ -9,9 +9,9 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model phasegen-cells layout layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
 
-all: netlists rtl model phasegen-cells layout
+all: netlists rtl model phasegen-cells layout extract
 
 netlists: $(NETLISTS)
 
@@ -72,6 +72,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl FORCE
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; echo "no layout of $*"; exit 1; }
 
 FORCE:
+
+# Extraction of each drawn leaf with one device per transistor, for the
+# whole-filter runs (signoff's extracted key, which still matches LVS)
+MERGED := $(patsubst %,$(BUILD)/extracted_merged/%.spice,$(DRAWN))
+
+extract: $(MERGED)
+
+$(BUILD)/extracted_merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spice layout/extract_merged.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	CELL=$* magic -rcfile $(MAGICRC) -dnull -noconsole layout/extract_merged.tcl </dev/null >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "no merged extraction of $*"; exit 1; }
 
 layout-png: layout
 	klayout -zz -r layout/punctra_core_png.py -rd gds=$(BUILD)/layout/punctra_core.gds \
