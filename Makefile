@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal substitutions crossings powerup routed-delays plots
 
 all: netlists rtl model phasegen-cells layout extract
 
@@ -119,6 +119,13 @@ trim-transistors: all
 image-ideal: all
 	signoff sim signoff/punctra.toml image_ideal --corner slow_cold --samples 6 -j 3 \
 	  --out $(BUILD)/signoff/image_ideal
+
+# Model against transistors at typ with one part at a time made ideal
+# (followers, legs, final drivers), four runs at once, outside CI. Recorded
+# in doc/records.md.
+substitutions: all
+	signoff sim signoff/punctra.toml substitutions --corner typ --samples 0 \
+	  --out $(BUILD)/signoff/substitutions
 
 # Block benches at the crossings of the ranges (fast and hot at low supply,
 # slow and cold at high supply, passives against transistors), outside CI

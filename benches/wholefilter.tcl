@@ -22,6 +22,11 @@ namespace eval ::wholefilter {
 
     # Routed skew of the phase edges, read once from its file
     variable skew ""
+
+    # Netlist of the cells and top level of the tone decks; a study of one
+    # substituted part points these at its own copies
+    variable netlist ""
+    variable top ""
 }
 # make trim-target writes the trim target, so its own run goes without one
 if {![info exists ::making_trim_target]} {
@@ -337,6 +342,10 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     variable root
     variable first_edge
     variable reset_release
+    variable netlist
+    variable top
+    set cells [expr {$netlist eq "" ? [env NETLIST] : $netlist}]
+    set toplevel [expr {$top eq "" ? "$root/spice/punctra.spice" : $top}]
     set f0 [centre $f0]
     set clock_period [expr {1.0 / (4.0 * $f0)}]
     set dir [rundir]
@@ -372,8 +381,8 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     set out [file join $dir $name.txt]
     set deck "* Punctra whole filter, $name
 .include [env HEADER]
-.include [env NETLIST]
-.include $root/spice/punctra.spice
+.include $cells
+.include $toplevel
 .include $root/spice/punctra_phasegen.spice
 .include $root/benches/coil.inc
 .model punctra_phasegen_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"punctra_phasegen.vvp\"\] delay=100p
