@@ -241,14 +241,17 @@ foreach x [list [fixed_column_x 0] [fixed_column_x 11]] side {-1 1} {
     }
 }
 
-# Bypass switches: the two legs of one bit side by side on one gate line
+# Bypass switches: the two legs of one bit side by side on one gate line.
+# Bit k's switches bridge its own group, from node k to node k+1.
+set spans {{0 1} {1 2} {2 3} {3 4} {4 5}}
 proc strip_x {centre i} { expr {$centre - 3.06 + 0.51 * $i} }
 for {set k 0} {$k < 5} {incr k} {
+    lassign [lindex $spans $k] from to
     foreach leg {p n} {
         set x [switch_x $leg $k]
         place $switch $x 0.0
 
-        # even strips face node k, odd strips node k+1
+        # even strips face the lower node, odd strips the upper
         for {set i 0} {$i < 13} {incr i} {
             set s [strip_x $x $i]
             if {$i % 2} {
@@ -261,7 +264,7 @@ for {set k 0} {$k < 5} {incr k} {
         rect metal3 [expr {$x - 3.21}] 0.35 [expr {$x + 3.21}] 0.75
 
         # risers to the node tracks
-        foreach riser [list [expr {$x - 1.8}] [expr {$x + 1.8}]] strap {-0.35 0.55} node [list $k [expr {$k + 1}]] {
+        foreach riser [list [expr {$x - 1.8}] [expr {$x + 1.8}]] strap {-0.35 0.55} node [list $from $to] {
             set y [node_y $leg $node]
             rect metal4 [expr {$riser - 0.15}] [expr {$strap - 0.15}] [expr {$riser + 0.15}] [expr {$y + 0.15}]
             via via3 $riser $strap
