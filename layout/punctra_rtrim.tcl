@@ -43,8 +43,8 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Magic writes rppd without EXTBlock (111/0). The rectangles are added to the
-# top cell of the written GDS, just before its ENDSTR record.
+# Magic writes rppd without EXTBlock (111/0). The rectangles are added to a
+# structure of the written GDS, just before its ENDSTR record.
 proc gds_real {bytes} {
     binary scan $bytes Wu word
     set first [expr {$word >> 56}]
@@ -276,6 +276,7 @@ for {set k 0} {$k < 5} {incr k} {
     # gate line along both bottom gate buses
     set x [pair_x $k]
     rect metal2 [expr {$x - 7.06}] -1.365 [expr {$x + 7.06}] -1.075
+    label_on bypass$k metal2 [expr {$x - 0.9}] -1.365 [expr {$x - 0.6}] -1.075
 }
 
 # Node tracks, with the inner nodes labelled for the bench's probes
@@ -356,9 +357,9 @@ label_on vdd metal1 $west [expr {$pmos_y - 1.28}] [expr {$west + 0.4}] [expr {$p
 set gds [file join $out punctra_rtrim.gds]
 gds write $gds
 
-# EXTBlock over each rppd array: every poly edge plus 0.18 um (Rppd.d)
-gds_add_boxes $gds punctra_rtrim 111 0 [list \
-    [list -47.30 [expr {$unit_y - 1.735}] 47.30 [expr {$unit_y + 1.735}]] \
-    [list [expr {$fixed_x - 8.82}] [expr {$fixed_y - 10.61}] [expr {$fixed_x + 8.82}] [expr {$fixed_y + 10.61}]]]
+# EXTBlock over each rppd array, inside the array's own cell so that a
+# hierarchical GDS read still finds the resistors: every poly edge plus 0.18 um (Rppd.d)
+gds_add_boxes $gds $unit_array 111 0 {{-47.30 -1.735 47.30 1.735}}
+gds_add_boxes $gds $fixed_array 111 0 {{-8.82 -10.61 8.82 10.61}}
 puts "wrote $gds"
 quit -noprompt
