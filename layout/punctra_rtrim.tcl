@@ -88,16 +88,16 @@ proc gds_add_boxes {file cell layer datatype boxes} {
 
 load punctra_rtrim
 
-# Floorplan in um: the switch row on y = 0, the unit array above its tracks, the fixed array east of it
+# Floorplan in um: the switch row on y = 0, the unit array above its tracks, the fixed array east of both
 set west -50.0
-set east 68.15
+set east 68.95
 set south -6.4
 set track0 2.6
 set track_pitch 0.64
 set unit_y 16.5
 set column_pitch 1.48
-set fixed_x 58.2
-set fixed_y 25.375
+set fixed_x 59.0
+set fixed_y 7.64
 set inverter_y -4.2
 set pmos_drop 0.25
 
@@ -106,7 +106,8 @@ proc fixed_column_x {column} { expr {$::fixed_x - 8.14 + $column * $::column_pit
 proc node_y {leg k} { expr {$::track0 + $::track_pitch * (2 * $k + ($leg eq "n"))} }
 proc jumper_y {leg k} { expr {$::track0 + $::track_pitch * (12 + 2 * (4 - $k) + ($leg eq "n"))} }
 proc top_y {leg k} { expr {$::unit_y + 2.9 + $::track_pitch * (2 * $k + ($leg eq "n"))} }
-proc fixed_top_y {index} { expr {$::fixed_y + 11.825 + $::track_pitch * $index} }
+proc fixed_top_y {index} { expr {$::fixed_y + 11.76 + $::track_pitch * $index} }
+proc fixed_bottom_y {index} { expr {$::fixed_y - 11.74 - $::track_pitch * $index} }
 proc pair_x {k} { expr {-38.0 + 19.0 * $k} }
 proc switch_x {leg k} { expr {[pair_x $k] + ($leg eq "p" ? -4.0 : 4.0)} }
 
@@ -197,33 +198,44 @@ foreach leg {p n} lane {-48.6 -49.3} {
     lappend points(${leg}0) $lane
 }
 
-# Fixed segments: serpentine from node 5 at the bottom to a or b at the top
-foreach leg {p n} end {a b} {
+# Fixed segments: node 5 comes up a lane between the arrays to the top end,
+# and the serpentine ends at the bottom, where a and b leave for the east edge
+proc fixed_stub {x y_track} {
+    if {$y_track > $::fixed_y} {
+        rect metal2 [expr {$x - 0.15}] [expr {$::fixed_y + 10.2}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+    } else {
+        rect metal2 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$::fixed_y - 10.2}]
+    }
+    via via2 $x $y_track
+}
+foreach leg {p n} end {a b} lane {48.5 49.2} {
+    set side [expr {$leg eq "n"}]
     set columns [expr {$leg eq "p" ? {1 3 5 7 9} : {2 4 6 8 10}}]
     for {set i 0} {$i < 4} {incr i} {
         set x1 [fixed_column_x [lindex $columns $i]]
         set x2 [fixed_column_x [lindex $columns [expr {$i + 1}]]]
         if {$i % 2 == 0} {
-            set y [fixed_top_y [expr {$leg eq "n"}]]
-            foreach x [list $x1 $x2] {
-                rect metal2 [expr {$x - 0.15}] [expr {$fixed_y + 10.2}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-                via via2 $x $y
-            }
+            set y [fixed_bottom_y $side]
         } else {
-            set y [jumper_y $leg 4]
-            foreach x [list $x1 $x2] { bottom_stub $x $y }
+            set y [fixed_top_y $side]
         }
+        fixed_stub $x1 $y
+        fixed_stub $x2 $y
         track $y $x1 $x2
     }
-    set x [fixed_column_x [lindex $columns 0]]
-    bottom_stub $x [node_y $leg 5]
-    lappend points(${leg}5) $x
 
-    # a and b leave the top of the array straight to the east edge
+    set x [fixed_column_x [lindex $columns 0]]
+    set y [fixed_top_y [expr {$side + 2}]]
+    fixed_stub $x $y
+    track $y $lane $x
+    rect metal2 [expr {$lane - 0.15}] [expr {[node_y $leg 5] - 0.15}] [expr {$lane + 0.15}] [expr {$y + 0.15}]
+    via via2 $lane $y
+    via via2 $lane [node_y $leg 5]
+    lappend points(${leg}5) $lane
+
     set x [fixed_column_x [lindex $columns end]]
-    set y [fixed_top_y [expr {$leg eq "p" ? 2 : 3}]]
-    rect metal2 [expr {$x - 0.15}] [expr {$fixed_y + 10.2}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    via via2 $x $y
+    set y [fixed_bottom_y [expr {$side + 2}]]
+    fixed_stub $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] $east [expr {$y + 0.15}]
     label_on $end metal3 [expr {$east - 0.4}] [expr {$y - 0.15}] $east [expr {$y + 0.15}] 1
 }
