@@ -38,7 +38,7 @@ proc label_on {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# Via of 0.2 um, centred on a point; Magic cuts no via from a smaller area
+# Vias are 0.2 um squares, because Magic cuts no via from a smaller area
 proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -130,7 +130,7 @@ proc slot_bit {s} {
 }
 for {set s 1} {$s < 32} {incr s} { lappend slots([slot_bit $s]) $s }
 
-# Each bit is a serpentine from node k to node k+1; these orders keep the node tracks short
+# Each bit runs as a serpentine from node k to node k+1, in the order that keeps its node tracks short
 set chain(0) $slots(0)
 set chain(1) [lreverse $slots(1)]
 set chain(2) $slots(2)
