@@ -142,7 +142,31 @@ foreach line [split $text \n] {
         lappend body $line
     }
 }
-append netlist "[join [merged $body] \n]\n.ends\n"
+# Magic leaves the body of each rppd as a net of its own that only
+# capacitors reach, which ngspice cannot solve at DC. The kit's rppd model
+# carries its body's capacitance, so those capacitors are dropped.
+set body [merged $body]
+set reached [dict create]
+foreach port $ports { dict set reached $port 1 }
+foreach line $body {
+    if {[regexp {^X} $line]} {
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {![string match *=* $word]} { dict set reached $word 1 }
+        }
+    }
+}
+set kept {}
+set dropped 0
+foreach line $body {
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> one two]
+            && (![dict exists $reached $one] || ![dict exists $reached $two])} {
+        incr dropped
+        continue
+    }
+    lappend kept $line
+}
+append netlist "* $dropped capacitors to rppd bodies dropped\n"
+append netlist "[join $kept \n]\n.ends\n"
 if {!$found} { fail "raw.spice has no subcircuit ${cell}_flat" }
 
 set channel [open [file join $out $cell.spice] w]
