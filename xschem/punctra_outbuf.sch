@@ -35,9 +35,3 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l11 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 sig_type=std_logic lab=out}
 T {body on its source in its own n-well, VSG 0.52 V at ss -40 C leaves MPS 0.28 V} 90 -120 0 0 0.25 0.25 {}
-T {Estimated wire and well loads until the block is drawn} 0 70 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 180 0 0 {name=CW0 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 0 150 0 1 {name=l13 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 0 210 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {out: route to the pin and n-well of MPF} 10 230 0 0 0.2 0.2 {}

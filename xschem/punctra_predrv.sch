@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Skewed chain, the end of a phase runs through the strong devices} 0 -360 0 0 0.4 0.4 {}
-T {Estimated wire loads until the block is drawn} 0 300 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -300 -270 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -300 -240 0 0 {name=p3 lab=vdd}
@@ -58,8 +57,3 @@ C {devices/lab_pin.sym} 820 130 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l23 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {weak, the phase starts late} 890 80 0 0 0.25 0.25 {}
-C {devices/capa.sym} 0 400 0 0 {name=CW0 value=10f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 0 370 0 1 {name=l25 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {in: route from the phase generator} 10 450 0 0 0.2 0.2 {}
