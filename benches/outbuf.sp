@@ -1,12 +1,12 @@
 Punctra OUTBUF gain, input capacitance and current source headroom
 vsupply vdd 0 {vdd}
 
-* CMBUF supplies the bias diode and the VDD/4 level
-xbias vcm vcm ibias vdd 0 punctra_cmbuf
+* Bias diode, the same unit as CMBUF's, fed by the 10 uA sink
+xdiode ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 ibias ibias 0 10u
-cvcm vcm 0 1p
 
-* 4 MHz tone on vcm through the leg resistance
+* 4 MHz tone at VDD/4 through the leg resistance
+vcm vcm 0 {vdd/4}
 vtone src vcm dc 0 ac 1 sin(0 20m 4meg)
 rsource src in 20k
 
