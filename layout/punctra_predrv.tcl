@@ -113,13 +113,14 @@ foreach stage $stages {
 }
 set width [expr {$previous + 0.6}]
 
-# Output: up from the last riser to Metal3 and east to the edge
+# Output: up from the last riser to Metal3 and east to the edge. in is on Metal2
+# at the same height, so chains that abut side by side leave in and out apart.
 rect metal2 [expr {$previous - 0.15}] [expr {$gap_y - 0.25}] [expr {$previous + 0.15}] [expr {$gap_y + 0.25}]
 stack {via1 via2} [expr {$previous - 0.1}] [expr {$gap_y - 0.1}] [expr {$previous + 0.1}] [expr {$gap_y + 0.1}]
 rect metal3 [expr {$previous - 0.15}] [expr {$gap_y - 0.15}] $width [expr {$gap_y + 0.15}]
 label_on out metal3 [expr {$width - 0.3}] [expr {$gap_y - 0.15}] $width [expr {$gap_y + 0.15}] 1
 
-# Taps under the rails, an n-well over the PMOS row, and the rails
+# vss rail over a substrate tap
 set inner [expr {$width - 0.15}]
 rect psubdiff 0.15 0.04 $inner 0.36
 rect psubdiffcont 0.25 0.12 [expr {$inner - 0.1}] 0.28
@@ -127,7 +128,7 @@ rect metal1 0.0 0.0 $width $rail
 label_on vss metal1 0.0 0.0 0.4 $rail 1
 
 # The n-well must enclose its tap by 0.24 um (NW.e), so that tap sits lower
-# under a wider vdd rail
+# under a wider vdd rail, over an n-well that spans the PMOS row
 set inner [expr {$width - 0.3}]
 set tap_y [expr {$height - 0.4}]
 rect nwell 0.0 $nwell_y $width $height
