@@ -60,7 +60,7 @@ $(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES)
 # Magic exits with 0 even when the script stops on a Tcl error, so the old GDS
 # is removed first and the recipe checks that a new one was written.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := punctra_core punctra_rtrim
+DRAWN := punctra_core punctra_rtrim punctra_predrv punctra_outbuf
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 
 layout: $(LAYOUTS)

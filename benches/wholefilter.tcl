@@ -405,6 +405,7 @@ save v(inp) v(inn) v(outp) v(outn) v(xdut.a) v(xdut.b) i(vdd)
 tran 0.5n $stop 0 2n
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata $out v(inp) v(inn) v(outp) v(outn) v(xdut.a) v(xdut.b) i(vdd)
 .endc
 .end
