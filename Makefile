@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff signoff-filter signoff-core clean trim-transistors trim-target image-ideal substitutions crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff configs clean trim-transistors trim-target image-ideal substitutions crossings powerup routed-delays plots
 
 all: netlists rtl model phasegen-cells layout extract
 
@@ -93,14 +93,19 @@ layout-png: layout
 tcltest:
 	tclsh tests/tcl/all.tcl
 
-# The whole filter first, then the drawn core alone
-signoff: signoff-filter signoff-core
+# The whole filter first, then each drawn leaf alone
+CONFIGS := punctra punctra_core punctra_rtrim punctra_predrv punctra_outbuf
 
-signoff-filter: all
-	signoff run signoff/punctra.toml
+signoff: $(patsubst %,signoff-%,$(CONFIGS))
 
-signoff-core: all
-	signoff run signoff/punctra_core.toml
+# one run at a time, because each signoff run already uses every core
+signoff-%: all
+	signoff run signoff/$*.toml
+
+configs:
+	@echo $(CONFIGS)
+
+.NOTPARALLEL: signoff
 
 test: all tcltest signoff
 
