@@ -69,41 +69,36 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l27 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {same as MN3} 890 80 0 0 0.25 0.25 {}
 T {Reference at VDD/4} -400 -420 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R1 model=rppd w=0.5u l=146u b=0 body=vss spiceprefix=X
+C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=R1A model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -400 -330 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -400 -270 0 1 {name=l30 sig_type=std_logic lab=r1}
-T {equal 75 kOhm units, about 4 uA} -310 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=R2 model=rppd w=0.5u l=146u b=0 body=vss spiceprefix=X
+C {devices/lab_pin.sym} -400 -270 0 1 {name=l30 sig_type=std_logic lab=r1_mid}
+C {sg13g2_pr/rppd.sym} -250 -300 0 0 {name=R1B model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} -400 -180 0 1 {name=l31 sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} -400 -120 0 1 {name=l32 sig_type=std_logic lab=r2}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R3 model=rppd w=0.5u l=146u b=0 body=vss spiceprefix=X
+C {devices/lab_pin.sym} -250 -330 0 1 {name=l31 sig_type=std_logic lab=r1_mid}
+C {devices/lab_pin.sym} -250 -270 0 1 {name=l32 sig_type=std_logic lab=r1}
+T {equal 75 kOhm resistors, about 4 uA, each drawn as two 73 um units at mirrored places of one array and listed unit by unit for LVS} -160 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=R2A model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} -400 -30 0 1 {name=l33 sig_type=std_logic lab=r2}
-C {devices/lab_pin.sym} -400 30 0 1 {name=l34 sig_type=std_logic lab=ref}
-C {sg13g2_pr/rppd.sym} -400 150 0 0 {name=R4 model=rppd w=0.5u l=146u b=0 body=vss spiceprefix=X
+C {devices/lab_pin.sym} -400 -180 0 1 {name=l33 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} -400 -120 0 1 {name=l34 sig_type=std_logic lab=r2_mid}
+C {sg13g2_pr/rppd.sym} -250 -150 0 0 {name=R2B model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} -400 120 0 1 {name=l35 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} -400 180 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {Estimated wire and well loads until the block is drawn} 0 270 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 380 0 0 {name=CW0 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l37 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 0 410 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {vcm: to the pad and the filter} 10 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 250 380 0 0 {name=CW1 value=50f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 250 350 0 1 {name=l39 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 250 410 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {fb: sense line from the load} 260 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 380 0 0 {name=CW2 value=100f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 500 350 0 1 {name=l41 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 500 410 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {ibias: to both OUTBUF sources} 510 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 380 0 0 {name=CW3 value=30f device="wire estimate"
-format="@name @pinlist @value"}
-C {devices/lab_pin.sym} 750 350 0 1 {name=l43 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 750 410 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {tail: n-well of the input pair} 760 430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -250 -180 0 1 {name=l35 sig_type=std_logic lab=r2_mid}
+C {devices/lab_pin.sym} -250 -120 0 1 {name=l36 sig_type=std_logic lab=r2}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R3A model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -400 -30 0 1 {name=l37 sig_type=std_logic lab=r2}
+C {devices/lab_pin.sym} -400 30 0 1 {name=l38 sig_type=std_logic lab=r3_mid}
+C {sg13g2_pr/rppd.sym} -250 0 0 0 {name=R3B model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -250 -30 0 1 {name=l39 sig_type=std_logic lab=r3_mid}
+C {devices/lab_pin.sym} -250 30 0 1 {name=l40 sig_type=std_logic lab=ref}
+C {sg13g2_pr/rppd.sym} -400 150 0 0 {name=R4A model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -400 120 0 1 {name=l41 sig_type=std_logic lab=ref}
+C {devices/lab_pin.sym} -400 180 0 1 {name=l42 sig_type=std_logic lab=r4_mid}
+C {sg13g2_pr/rppd.sym} -250 150 0 0 {name=R4B model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} -250 120 0 1 {name=l43 sig_type=std_logic lab=r4_mid}
+C {devices/lab_pin.sym} -250 180 0 1 {name=l44 sig_type=std_logic lab=vss}
