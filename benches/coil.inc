@@ -12,3 +12,25 @@ vn3 xn2 xn3 dc 0 sin(0 {a3/2} {f3} 0 0 {ph3})
 rn xn3 n {rcoil/2}
 cn n 0 {ccoil}
 .ends
+
+* One filter leg as the centre tap sees it: the trim array's leg in rppd into
+* one 60 pF capacitor of sixteen 50 um cap_cmim units, bottom plates on ground
+.subckt punctra_leg in length=133u
+xleg in plate 0 rppd w=1u l={length} b=0
+xunit1 plate 0 cap_cmim w=50u l=50u
+xunit2 plate 0 cap_cmim w=50u l=50u
+xunit3 plate 0 cap_cmim w=50u l=50u
+xunit4 plate 0 cap_cmim w=50u l=50u
+xunit5 plate 0 cap_cmim w=50u l=50u
+xunit6 plate 0 cap_cmim w=50u l=50u
+xunit7 plate 0 cap_cmim w=50u l=50u
+xunit8 plate 0 cap_cmim w=50u l=50u
+xunit9 plate 0 cap_cmim w=50u l=50u
+xunit10 plate 0 cap_cmim w=50u l=50u
+xunit11 plate 0 cap_cmim w=50u l=50u
+xunit12 plate 0 cap_cmim w=50u l=50u
+xunit13 plate 0 cap_cmim w=50u l=50u
+xunit14 plate 0 cap_cmim w=50u l=50u
+xunit15 plate 0 cap_cmim w=50u l=50u
+xunit16 plate 0 cap_cmim w=50u l=50u
+.ends
