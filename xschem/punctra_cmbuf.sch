@@ -77,7 +77,7 @@ C {sg13g2_pr/rppd.sym} -250 -300 0 0 {name=R1B model=rppd w=0.5u l=73u b=0 body=
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -250 -330 0 1 {name=l31 sig_type=std_logic lab=r1_mid}
 C {devices/lab_pin.sym} -250 -270 0 1 {name=l32 sig_type=std_logic lab=r1}
-T {equal 75 kOhm resistors, about 4 uA, each drawn as two 73 um units at mirrored places of one array and listed unit by unit for LVS} -160 -320 0 0 0.25 0.25 {}
+T {equal 75 kOhm resistors, about 4 uA, each drawn as two 73 um units at mirrored places of one array and listed unit by unit for LVS} -400 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 -150 0 0 {name=R2A model=rppd w=0.5u l=73u b=0 body=vss spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} -400 -180 0 1 {name=l33 sig_type=std_logic lab=r1}
