@@ -60,7 +60,7 @@ $(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES)
 # Magic exits with 0 even when the script stops on a Tcl error, so the old GDS
 # is removed first and the recipe checks that a new one was written.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := punctra_core punctra_rtrim punctra_predrv punctra_outbuf
+DRAWN := punctra_core punctra_rtrim punctra_predrv punctra_outbuf punctra_cmbuf
 LAYOUTS := $(patsubst %,$(BUILD)/layout/%.gds,$(DRAWN))
 
 layout: $(LAYOUTS)
@@ -94,7 +94,7 @@ tcltest:
 	tclsh tests/tcl/all.tcl
 
 # The whole filter first, then each drawn leaf alone
-CONFIGS := punctra punctra_core punctra_rtrim punctra_predrv punctra_outbuf
+CONFIGS := punctra punctra_core punctra_rtrim punctra_predrv punctra_cmbuf punctra_outbuf
 
 signoff: $(patsubst %,signoff-%,$(CONFIGS))
 

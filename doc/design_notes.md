@@ -68,6 +68,36 @@ The core is drawn by layout/punctra_core.tcl from the kit's generators: the 8 x 
 
 **Unequal gate lines.** Each gate line runs from slice 0 to its own driver, and the drivers sit at different distances. The gap from ph3 falling to ph0 rising is the smallest, 196 ps at fast_cold against 255 ps for the other three (`signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5`, 2026-12-23), and 190.8 ps in the worst of five mismatch samples. The rows hold, and the model will carry each gap.
 
+## Drawn leaves
+
+The trim array, the drivers and the followers are drawn by their own scripts in layout/ from the kit's generators, like the core. Each leaf is simulated on an extraction with one device per transistor (see Merged extraction below) and signed off in its own configuration.
+
+**Trim array.** One rppd array of 64 columns holds both legs' unit segments in the order dummy, A B A B, dummy. Slot s (1 to 31) belongs to bit 4 less the trailing zeros of s, so every bit's units spread evenly about the centre. The five 20 um segments of each leg sit in a second interdigitated array beside the switch row, because one generator call repeats only one length. The p and n bypass switches of each bit sit side by side on one Metal2 gate line, with the bit inverters below them. inp and inn leave on the west edge, a and b on the east edge that faces the core.
+
+**Vias smaller than 0.2 um.** The first cut of the trim array painted vias of 0.19 um. Magic cuts a via only from an area of at least 0.2 um, so the GDS had no cuts, and LVS saw 72 separate resistors and 200 nets instead of 26. Every via in the script is now a 0.2 um square.
+
+**Gate pads of the one-finger inverters.** The generator's Metal2 gate pads on the 0.5 um NMOS sit 0.105 um from its drain strips, and with the PMOS pads they are under the Metal2 minimum area (M2.b, M2.d). The inverters are generated without vias on the gates and strips, and the script draws its own pads, widened to 0.22 um at both gate ends because the bare pads are under the Metal1 area (M1.d) and too narrow to enclose a via (V1.c).
+
+**Wide Metal3 beside the gate line.** The inverter's output line is 0.45 um wide and runs more than 1 um beside the gate input line, where the kit's deck asks for 0.24 um of space (M3.e). The NMOS drain via moved down by 30 nm, which opened the gap to 0.27 um.
+
+**EXTBlock in the array cells.** The EXTBlock rectangles first went into the top cell. The KLayout deck and signoff's flat extraction accepted that, but Magic's GDS input recognises rppd only where EXTBlock lies in the same cell as the poly, so a hierarchical read found no resistor at all. The rectangles now go into each array's own cell.
+
+**Fixed segments beside the switch row.** The first cut placed the fixed array level with the unit array and left the top third of the cell empty at 5396 um². The fixed array now stands beside the switch row, and the block is 3772 um².
+
+**Rppd bodies in the merged extraction.** Magic leaves the body of each rppd of a hierarchical read as a net of its own that only capacitors reach. ngspice then found a singular matrix, failed gmin and source stepping and fell back to a transient operating point, which every whole-filter bench refuses. The kit's rppd model carries its body's capacitance, so layout/extract_merged.tcl drops the capacitors to those nets (448 in the trim array) and says so in the netlist.
+
+**Narrow driver devices without guard rings.** The first driver layout used the generator's guard rings and strip vias. The kit's deck found the Metal1 strips of the three narrow devices (0.15, 0.2 and 0.3 um) 0.16 um from their gate pads (M1.b), their drain strips under the Metal1 minimum area (M1.d), and Via1 spacing faults (V1.b). The driver devices are now drawn without rings, strip vias or gate vias. Their gate contacts face the gap between the rows, a substrate tap and an n-well tap run under the rails, and the whole chain is wired on Metal1.
+
+**Tap enclosure under the vdd rail.** The driver's n-well tap first ran 0.06 um below the cell's top edge, where the n-well ends, but the n-well must enclose its tap by 0.24 um (NW.e). The tap now sits 0.4 um below the edge under a 0.8 um rail, and the tap diffusion is painted 0.08 um around its contacts, because 0.06 um failed Cnt.c.
+
+**Multi-finger strips and gate bars in the follower.** The generator's Metal2 on each strip of the 4-finger follower and current source ends 0.105 um from the Metal2 gate bar (M2.b, 20 faults). These devices are generated without strip vias, with a short via stack under each strap instead.
+
+**vdd rail beside the gate bar.** A wide vdd rail painted over the current source's ring made one wide line 0.185 um from the gate bar, where M1.e asks for 0.22 um. The rail now runs above the ring and joins it by three 0.26 um straps.
+
+**Diffusion of the smallest driver device.** MN1 of the driver (0.15 um) extracts with 0.1005 pm² of drain and source against 0.051 pm² in the schematic, because the kit widens the diffusion at the contacts of so narrow a device. LVS accepts it, and the gap figures include it.
+
+**Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s).
+
 ## Model
 
 model/punctra_model.sv steps the four capacitors and the two switch nodes from one switch event to the next. Between events every node relaxes exactly towards its steady response to the input tones, one exponential for each RC. A closing switch first shares charge between its capacitor and the node's Cp, and two switches on one node (an overlap) exchange charge through both switch resistances. The parameters come from block runs at the same corner and sample: Rleg at every code from rtrim, each switch's resistance, each capacitor and Cp from switch_rsw, and the turn-on and turn-off time of each phase from phase_edges, plus the routed skew of the phase generator's outputs (model/routed_delays.params). An ngspice run of the same circuit with ideal switches and the model's parameters at typ gives the same upper ratio, mean ratio and gain at f0 within 0.002 dB (a scratch deck, 2026-12-23), so the model solves its own circuit.
