@@ -143,8 +143,8 @@ foreach line [split $text \n] {
     }
 }
 # Magic leaves the body of each rppd as a net of its own that only
-# capacitors reach, which ngspice cannot solve at DC. The kit's rppd model
-# carries its body's capacitance, so those capacitors are dropped.
+# capacitors reach, which ngspice cannot solve at DC. Each such net keeps its
+# capacitors and gets a DC path of 1 TOhm to vss.
 set body [merged $body]
 set reached [dict create]
 foreach port $ports { dict set reached $port 1 }
@@ -155,17 +155,20 @@ foreach line $body {
         }
     }
 }
-set kept {}
-set dropped 0
+set kept $body
+set floating [dict create]
 foreach line $body {
-    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> one two]
-            && (![dict exists $reached $one] || ![dict exists $reached $two])} {
-        incr dropped
-        continue
+    if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> one two]} {
+        foreach net [list $one $two] {
+            if {![dict exists $reached $net]} { dict set floating $net 1 }
+        }
     }
-    lappend kept $line
 }
-append netlist "* $dropped capacitors to rppd bodies dropped\n"
+set index 0
+foreach net [dict keys $floating] {
+    lappend kept "Rfloating[incr index] $net vss 1e12"
+}
+append netlist "* [dict size $floating] rppd bodies tied to vss through 1 TOhm\n"
 append netlist "[join $kept \n]\n.ends\n"
 if {!$found} { fail "raw.spice has no subcircuit ${cell}_flat" }
 

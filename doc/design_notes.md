@@ -84,7 +84,7 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Fixed segments beside the switch row.** The first cut placed the fixed array level with the unit array and left the top third of the cell empty at 5396 um². The fixed array now stands beside the switch row, and the block is 3772 um².
 
-**Rppd bodies in the merged extraction.** Magic leaves the body of each rppd of a hierarchical read as a net of its own that only capacitors reach. ngspice then found a singular matrix, failed gmin and source stepping and fell back to a transient operating point, which every whole-filter bench refuses. The kit's rppd model carries its body's capacitance, so layout/extract_merged.tcl drops the capacitors to those nets (448 in the trim array) and says so in the netlist.
+**Rppd bodies in the merged extraction.** Magic leaves the body of each rppd of a hierarchical read as a net of its own that only capacitors reach. ngspice then found a singular matrix, failed gmin and source stepping and fell back to a transient operating point, which every whole-filter bench refuses. Dropping those capacitors left the common-mode buffer's netlist with 51 fF of the 136 fF that Magic finds, under the half that signoff asks for, so layout/extract_merged.tcl keeps them and ties each body net to vss through 1 TΩ (76 nets in the trim array, 10 in the buffer's divider), as signoff's own extraction does.
 
 **Narrow driver devices without guard rings.** The first driver layout used the generator's guard rings and strip vias. The kit's deck found the Metal1 strips of the three narrow devices (0.15, 0.2 and 0.3 um) 0.16 um from their gate pads (M1.b), their drain strips under the Metal1 minimum area (M1.d), and Via1 spacing faults (V1.b). The driver devices are now drawn without rings, strip vias or gate vias. Their gate contacts face the gap between the rows, a substrate tap and an n-well tap run under the rails, and the whole chain is wired on Metal1.
 
