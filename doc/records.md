@@ -92,3 +92,31 @@ vcm misses its band because the buffer's static offset at slow_cold is larger th
 Note that the phase generator's bridges take their logic levels from the corner's supply parameter, not from the ramping supply. The logic is therefore ideal during the ramp, where it is held in reset. The clock source swings the full 1.08 V from time zero, as in the other benches.
 
 The run took 446 CPU seconds (the bench's own sum over its ngspice runs, of which the two block runs for the trim take about one second) and 7 min 36 s of wall time. On the first cut (C = 100 pF, schematics, same day) vcm fell to 0.174 V and the three settling times were 22.5, 22.5 and 19.25 us.
+
+## Image on the model against its own circuit with ideal switches (make image-ideal, 2026-12-23)
+
+The bench takes the model's parameters of one mismatch sample at slow_cold and 1.08 V, at the code of the production trim, exactly as model_image does, and runs the same circuit in ngspice with ideal switches (tcl/punctra/ideal.tcl: Rleg, Rsw, C and Cp of the sample, each gate on from its clock edge plus on_k to the next edge plus off_k, 150 us from rest, the last 50 us read). Both read the output at f0 − 20 kHz against f0 + 20 kHz for an input at f0 + 20 kHz. This run had the drawn core, extracted finger by finger, and the other leaves as schematics.
+
+| Sample | Model | Ideal switches | Difference |
+|---|---|---|---|
+| 1 | 62.370 dB | 62.412 dB | 0.042 dB |
+| 2 | 76.318 dB | 76.458 dB | 0.141 dB |
+| 3 | 66.813 dB | 66.855 dB | 0.042 dB |
+| 4 | 62.532 dB | 62.586 dB | 0.054 dB |
+| 5 | 62.602 dB | 62.650 dB | 0.048 dB |
+| 6 | 58.872 dB | 58.914 dB | 0.042 dB |
+
+Without overlap the model already agreed with its circuit before the change below: sample 6 read 58.87 dB on the model and 58.71 dB with ideal switches in a scratch run of the same deck, and the 65.7 dB that the review reported for the ideal circuit was not reproduced. The error lay in the overlap. With the same sample and 10 ps of overlap from phase 0 to phase 1 the model read 38.70 dB against 42.81 dB with ideal switches, and with 20 ps 34.49 against 37.73 dB. After the change (design notes, Overlap in the model) the model reads 42.87 and 37.74 dB there. The known answers of tests/tcl/model.test (4.5 to 4.7) come from the same ideal-switch deck with Rsw = 140 Ω and Cp = 128 fF: −66.41 dB with phase 1 on 100 ps late and −49.73 dB with 10 ps of overlap, where the earlier model read −41.8 dB. Each run took 27 to 32 CPU seconds.
+
+## Substitutions in the model's gap (make substitutions, 2026-12-23, typ)
+
+The bench runs the transistor filter at the model's code (13) four times with the three tones of model_agree and reads the band at a and b from the two side ratios: as built, with both followers replaced by their input capacitance at 4 MHz (9.4 fF from the outbuf bench), with each trim leg replaced by one resistor of its block-run value at the code, and with the core's eight final-stage transistors removed and each gate line driven by 20 ps ramps that cross the switch-on level at the edges of the phase_edges run. The model with the same parameters reads 79.409 kHz. The core and the trim array were drawn, the other leaves schematics, and C and Cp were measured with b in antiphase.
+
+| Run | Band on transistors | Model wider by | Gain at f0 at a and b |
+|---|---|---|---|
+| as built | 79.586 kHz | −0.22% | −2.423 dB |
+| followers replaced by 9.4 fF | 79.654 kHz | −0.31% | −2.428 dB |
+| legs replaced by resistors | 78.559 kHz | +1.08% | −2.298 dB |
+| final drivers replaced by 20 ps edges | 79.919 kHz | −0.64% | −2.464 dB |
+
+So the followers narrow the band by 0.09%, the real gate edges narrow it by 0.42%, and the capacitance along the rppd legs widens it by 1.3%. The model takes Cp without the legs and has ideal switches and no followers, so on the drawn trim array it is 0.22% narrower than the transistors, where with the schematic trim array (the same bench one hour earlier) it was 0.51% wider: 79.409 against 79.004 kHz. A linear follower explains the small part that the followers take, and the 14% of the earlier note was the combination of ideal legs and no followers in one scratch run (design notes, Model against transistors). The run took 690 CPU seconds.
