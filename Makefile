@@ -85,10 +85,15 @@ $(BUILD)/extracted_merged/%.spice: $(BUILD)/layout/%.gds $(BUILD)/netlist/%.spic
 	CELL=$* magic -rcfile $(MAGICRC) -dnull -noconsole layout/extract_merged.tcl </dev/null >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "no merged extraction of $*"; exit 1; }
 
+# One picture of each drawn leaf under doc/, committed with the documents
+PNGS := $(patsubst %,doc/%_layout.png,$(DRAWN))
+
 layout-png: layout
-	klayout -zz -r layout/punctra_core_png.py -rd gds=$(BUILD)/layout/punctra_core.gds \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/punctra_core_layout.png
-	@test -s doc/punctra_core_layout.png
+	@for cell in $(DRAWN); do \
+	  klayout -zz -r layout/layout_png.py -rd gds=$(BUILD)/layout/$$cell.gds \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/$${cell}_layout.png || exit 1; \
+	  test -s doc/$${cell}_layout.png || { echo "no picture of $$cell"; exit 1; }; \
+	done
 
 tcltest:
 	tclsh tests/tcl/all.tcl
