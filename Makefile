@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff configs clean trim-transistors trim-target image-ideal substitutions crossings powerup routed-delays plots
+.PHONY: FORCE all netlists rtl model phasegen-cells layout extract layout-png test tcltest signoff configs clean trim-transistors trim-target image-ideal image-transistors substitutions crossings powerup routed-delays plots
 
 all: netlists rtl model phasegen-cells layout extract
 
@@ -129,6 +129,13 @@ trim-transistors: all
 image-ideal: all
 	signoff sim signoff/punctra.toml image_ideal --corner slow_cold --samples 6 -j 3 \
 	  --out $(BUILD)/signoff/image_ideal
+
+# Image rejection on the transistor filter against the model, the first six
+# mismatch samples of model_image at slow_cold, outside CI (about 80 us of
+# whole-filter time each). Recorded in doc/records.md.
+image-transistors: all
+	signoff sim signoff/punctra.toml image_transistors --corner slow_cold --samples 6 -j 3 \
+	  --out $(BUILD)/signoff/image_transistors
 
 # Model against transistors at typ with one part at a time made ideal
 # (followers, legs, final drivers), four runs at once, outside CI. Recorded
