@@ -8,8 +8,15 @@ set period [expr {1.0 / (4.0 * $f0)}]
 set first_edge $::wholefilter::first_edge
 set reset_release $::wholefilter::reset_release
 
-# Leg resistance of the trim array at its typical code (rtrim at typ, code 14)
-set rleg 35.2e3
+# Leg resistance of the trim array at the code that the production trim
+# chooses for each corner, at the corner's own supply and temperature (rtrim
+# in filter_tone, codes 12, 3, 3 and 24, signoff run of 2026-12-23)
+set trimmed_leg {typ 34.02e3 slow_cold 30.77e3 slow_hot 31.43e3 fast_cold 37.79e3}
+set corner [wholefilter::env CORNER]
+if {![dict exists $trimmed_leg $corner]} {
+    error "core_tone has no trimmed leg resistance for corner $corner"
+}
+set rleg [dict get $trimmed_leg $corner]
 set c 60e-12
 
 # The start leaves out the sharing term of the core's own Cp (s near 0.05),
