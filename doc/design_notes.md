@@ -102,9 +102,11 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 model/punctra_model.sv steps the four capacitors and the two switch nodes from one switch event to the next. Between events every node relaxes exactly towards its steady response to the input tones, one exponential for each RC. A closing switch first shares charge between its capacitor and the node's Cp, and two switches on one node (an overlap) exchange charge through both switch resistances. The parameters come from block runs at the same corner and sample: Rleg at every code from rtrim, each switch's resistance, each capacitor and Cp from switch_rsw, and the turn-on and turn-off time of each phase from phase_edges, plus the routed skew of the phase generator's outputs (model/routed_delays.params). An ngspice run of the same circuit with ideal switches and the model's parameters at typ gives the same upper ratio, mean ratio and gain at f0 within 0.002 dB (a scratch deck, 2026-12-23), so the model solves its own circuit.
 
-**Model against transistors.** The model's band is wider than the transistors' at every corner run, by 1.28% at typ, 1.16% at fast_cold and 1.32% at slow_hot (`signoff sim signoff/punctra.toml model_agree`, `--samples 0`, 2026-12-23). The upper ratio, which is the specification's figure, agrees within 0.061 dB (limit 0.4 dB). The mean of the two side ratios, our own row at 0.05 dB, misses at typ and slow_hot (0.055 and 0.059 dB). Two attempts are recorded in doc/records.md. The first took Cp from the switch_rsw fixture with the trim legs, 139 fF at typ, and read the band 1.8% wide and the gain 0.06 dB low. The trim legs' 10.6 fF lies along 35 kΩ of rppd and takes no part in the sharing at a switch edge, so switch_rsw now also prints Cp without the legs (128 fF), which the model uses. That brought the gain within 0.011 dB and left the width 1.3% wide. The transistor runs are settled, since a run with a 20 us settle instead of 8 us moved the mean ratio by 0.0015 dB (scratch deck at typ).
+**Model against transistors.** Before the leaves were drawn the model's band was 1.16% to 1.32% wider than the transistors' at every corner, and the mean of the two side ratios missed our 0.05 dB row (0.049 to 0.059 dB). Two attempts on Cp are in doc/records.md. The third found two causes, each on the transistors at typ. First, switch_rsw drove a and b of one phase in phase, so the coupling of about 0.2 pF between opposite plates dropped out of C. It now drives b in antiphase, as the filter does, and C reads 61.38 pF against 60.96 pF at typ (+0.69%), with Cp unchanged. On its own that took the model's excess from 1.28% to 0.51% at typ and the mean ratio error to 0.021 dB (model_agree at typ and slow_hot, 2026-12-23). Second, `make substitutions` replaced one part at a time (doc/records.md). The followers narrow the transistors' band by 0.09% and the real gate edges by 0.42%, while the capacitance along the drawn rppd legs widens it by 1.3%. The model takes Cp without the legs, so with the drawn trim array it now reads 0.2% to 0.7% narrower than the transistors. With every leaf drawn the mean ratio agrees within 0.032 dB, the upper ratio within 0.025 dB and the gain at f0 within 0.058 dB (`signoff run signoff/punctra.toml`, 2026-12-23), so the model is not given the legs' capacitance, the followers or the gate edges. Each of the three would be one more term in its equations: a share of the leg capacitance in Cp, the follower as a lag on a and b, and a switch resistance that falls along each edge.
 
-**Followers at the switch nodes.** A PMOS follower driving 1 pF has a negative input conductance, which grows with the square of frequency: −9.7 nS at 1 MHz, −2.3 uS at 16.75 MHz and −6.4 uS at 32.5 MHz (AC run of the outbuf bench at typ, 2026-12-23). Its input capacitance also rises, from 8.7 fF at 1 MHz to 33 fF at 32.5 MHz. The switch nodes carry a staircase with steps at 4·f0, so the followers put energy back at the harmonics of 16 MHz that the model takes no notice of. A scratch run at typ with ideal leg resistors and the followers replaced by 8.7 fF read the band at 90.0 kHz, against 78.6 kHz with the followers and 80.1 kHz on the model. So the followers move the band by about 14%, and another effect in the core of about the same size but opposite sign goes unexplained. That is why we keep the model's gap to the transistors as an open item rather than tune the model to it. The model would need each follower as a state of its own (its gate-source capacitance, its load and its transconductance), and the core's remaining effect must be found first.
+**Followers at the switch nodes.** A PMOS follower driving 1 pF has a negative input conductance that grows with the square of frequency, −9.7 nS at 1 MHz, −2.3 uS at 16.75 MHz and −6.4 uS at 32.5 MHz, and an input capacitance that rises from 8.7 fF at 1 MHz to 33 fF at 32.5 MHz (AC run of the outbuf bench at typ, 2026-12-23). The design review's periodic calculation with a linear follower of that conductance puts its shift of the band at −0.35%, and the substitution run measured −0.09% (both followers replaced by their 9.4 fF at 4 MHz). An earlier scratch run read 90.0 kHz with ideal legs and no followers against 78.6 kHz with both, and the note then put 14% on the followers. That run changed two parts at once. One part at a time, the legs account for 1.3% and the followers for 0.09%, so the 14% does not stand. The substitution bench did not repeat that scratch run's combination.
+
+**Overlap in the model.** The model took Cp as settled at once after every switch event. With two switches on one node, Cp settles through both in Cp/(1/Rleg + 1/Rsw0 + 1/Rsw1), about 9 ps at typ, as long as a short overlap itself, so the model let the two capacitors exchange charge for the whole overlap and overstated the image of a 10 ps overlap by 4 dB (38.7 against 42.8 dB on one sample at slow_cold, `make image-ideal`). Each node now keeps its own deviation from the settled voltage while two switches are on. It decays with that time constant and pours its charge into both capacitors in the ratio of their switch conductances, and a node left with one capacitor shares its charge with it at once. The model then reads 42.87 against 42.81 dB on the ideal-switch circuit. Without overlap the model and the ideal-switch circuit agree within 0.14 dB on six samples, so the image row and its figure (58.9 dB worst) did not change.
 
 **Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). The target is −3.2159 dB (`make trim-target`, 2026-12-23). Because the model's band is 1.3% wider than the transistors', the model puts the typical code at 13 while code 12 has the transistor ratio nearest the target (trim_check). Both codes give a band inside the specification's ±10%.
 
