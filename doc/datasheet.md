@@ -102,7 +102,16 @@ The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the m
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the output noise is an estimate from .noise with the filter frozen in phase 0 (capacitor 0 on a, capacitor 2 on b, code 14, noise bench). The frozen circuit is a leg resistor into one capacitor on each side, read by the followers. It gives 17.3 nV/√Hz at f0 at outp − outn at typ (14.1 to 21.1 nV/√Hz over the corners), which is mostly the followers' noise, and 37.6 uVrms integrated from 1 kHz to 1 MHz, where the leg's kT/C noise sits together with the followers' flicker noise. The switched filter moves the kT/C part into its band around f0. Taken as kT/Ĉ on each side with Ĉ = 1.234·C, that part is about 7.5 uVrms on each output, and the followers add about 6 uVrms differential in an 80 kHz band (17.3 nV/√Hz over a noise bandwidth of 126 kHz). Up to 200 MHz the followers bring the total to 130 uVrms, so the next stage should limit its own bandwidth. The kit's rppd makes thermal noise in .noise (design notes, Noise of rppd).
+ngspice has no periodic noise analysis, so the in-band noise is an estimate. The running filter passes the thermal noise of its loop resistance like the signal, so at the switch nodes the in-band density is about 4kT·R·G0 for the loop resistance R = 2·(Rleg + Rsw). The noise bench takes Rleg and Rsw from the same netlist at code 14 (R = 70.4 kΩ at typ), which gives 29.4 nV/√Hz differential at outp − outn after the followers' gain. The followers add their own 17.3 nV/√Hz, read by .noise with the filter frozen in phase 0 (capacitor 0 on a, capacitor 2 on b). The sum is the datasheet's in-band density.
+
+| Corner | Loop resistance | Loop, 4kT·R·G0 | Followers (frozen .noise at f0) | In-band density at outp − outn |
+|---|---|---|---|---|
+| typ | 70.4 kΩ | 29.4 nV/√Hz | 17.3 nV/√Hz | 34.1 nV/√Hz |
+| slow_cold | 76.9 kΩ | 27.0 nV/√Hz | 14.4 nV/√Hz | 30.6 nV/√Hz |
+| slow_hot | 78.4 kΩ | 34.1 nV/√Hz | 21.1 nV/√Hz | 40.1 nV/√Hz |
+| fast_cold | 63.2 kΩ | 24.9 nV/√Hz | 14.1 nV/√Hz | 28.6 nV/√Hz |
+
+The figures are from `signoff sim signoff/punctra.toml noise --corner typ,slow_cold,slow_hot,fast_cold --samples 0` on 2026-12-23, with every leaf drawn and extracted. Note that the frozen run alone sees only the followers at f0, because the held 60 pF capacitor (0.66 kΩ at 4 MHz) shorts the leg's noise there. Over the noise bandwidth of the 80 kHz band (126 kHz) the in-band density gives about 12 uVrms differential at typ. The loop's part alone is 10.4 uVrms, as kT/Ĉ of both sides together gives with Ĉ = 1.234·C (7.4 uVrms on each). From 1 kHz to 1 MHz the frozen run integrates 37.6 uVrms, where the leg's kT/C noise sits together with the followers' flicker noise, and up to 200 MHz the followers bring the total to 132 uVrms, so the next stage should limit its own bandwidth. The kit's rppd makes thermal noise in .noise (design notes, Noise of rppd).
 
 ## Connecting the macro
 
