@@ -103,9 +103,14 @@ set pmos_drop 0.25
 
 proc unit_x {column} { expr {-46.62 + $column * $::column_pitch} }
 proc fixed_column_x {column} { expr {$::fixed_x - 8.14 + $column * $::column_pitch} }
-proc node_y {leg k} { expr {$::track0 + $::track_pitch * (2 * $k + ($leg eq "n"))} }
-proc jumper_y {leg k} { expr {$::track0 + $::track_pitch * (12 + 2 * (4 - $k) + ($leg eq "n"))} }
-proc top_y {leg k} { expr {$::unit_y + 2.9 + $::track_pitch * (2 * $k + ($leg eq "n"))} }
+
+# Track levels: each leg's tracks are kept together, and the two groups meet
+# only at tracks that sit near AC ground at mid codes (inp and inn, bit 0, bit 2).
+# The legs swing in antiphase, so a p track beside an n track loads a and b
+# four times as much as the same capacitance to vss would.
+proc node_y {leg k} { expr {$::track0 + $::track_pitch * ($leg eq "p" ? 6 + $k : 5 - $k)} }
+proc jumper_y {leg k} { expr {$::track0 + $::track_pitch * ($leg eq "p" ? 16 - $k : 13 + $k)} }
+proc top_y {leg k} { expr {$::unit_y + 2.9 + $::track_pitch * ($leg eq "p" ? 4 - $k : 5 + $k)} }
 proc fixed_top_y {index} { expr {$::fixed_y + 11.76 + $::track_pitch * $index} }
 proc fixed_bottom_y {index} { expr {$::fixed_y - 11.74 - $::track_pitch * $index} }
 proc pair_x {k} { expr {-38.0 + 19.0 * $k} }
@@ -208,16 +213,17 @@ proc fixed_stub {x y_track} {
     }
     via via2 $x $y_track
 }
-foreach leg {p n} end {a b} lane {48.5 49.2} {
-    set side [expr {$leg eq "n"}]
+# Fixed straps: p on the inner tracks and n on the outer ones, with the feeds
+# between them at the top, and a and b leaving on tracks 1.9 um apart
+foreach leg {p n} end {a b} lane {48.5 49.2} strap {0 3} feed {1 2} exit {3 0} {
     set columns [expr {$leg eq "p" ? {1 3 5 7 9} : {2 4 6 8 10}}]
     for {set i 0} {$i < 4} {incr i} {
         set x1 [fixed_column_x [lindex $columns $i]]
         set x2 [fixed_column_x [lindex $columns [expr {$i + 1}]]]
         if {$i % 2 == 0} {
-            set y [fixed_bottom_y $side]
+            set y [fixed_bottom_y $strap]
         } else {
-            set y [fixed_top_y $side]
+            set y [fixed_top_y $strap]
         }
         fixed_stub $x1 $y
         fixed_stub $x2 $y
@@ -225,7 +231,7 @@ foreach leg {p n} end {a b} lane {48.5 49.2} {
     }
 
     set x [fixed_column_x [lindex $columns 0]]
-    set y [fixed_top_y [expr {$side + 2}]]
+    set y [fixed_top_y $feed]
     fixed_stub $x $y
     track $y $lane $x
     rect metal2 [expr {$lane - 0.15}] [expr {[node_y $leg 5] - 0.15}] [expr {$lane + 0.15}] [expr {$y + 0.15}]
@@ -234,7 +240,7 @@ foreach leg {p n} end {a b} lane {48.5 49.2} {
     lappend points(${leg}5) $lane
 
     set x [fixed_column_x [lindex $columns end]]
-    set y [fixed_bottom_y [expr {$side + 2}]]
+    set y [fixed_bottom_y $exit]
     fixed_stub $x $y
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] $east [expr {$y + 0.15}]
     label_on $end metal3 [expr {$east - 0.4}] [expr {$y - 0.15}] $east [expr {$y + 0.15}] 1
