@@ -117,8 +117,8 @@ proc pair_x {k} { expr {-38.0 + 19.0 * $k} }
 proc switch_x {leg k} { expr {[pair_x $k] + ($leg eq "p" ? -4.0 : 4.0)} }
 
 # Device cells
-set unit_array [generate rppd w 1 l 2.25 nx 64 bar 0 guard 1]
-set fixed_array [generate rppd w 1 l 20 nx 12 bar 0 guard 1]
+set unit_array [generate rppd w 1 l 2.25 nx 64 bar 0 guard 1 vias 0]
+set fixed_array [generate rppd w 1 l 20 nx 12 bar 0 guard 1 vias 0]
 set switch [generate sg13_lv_nmos w 2 l 0.13 nf 12 guard 1 conn_gates 1 topc 1 botc 1]
 set inverter_n [generate sg13_lv_nmos w 0.5 l 0.13 nf 1 guard 1 conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
 set inverter_p [generate sg13_lv_pmos w 1 l 0.13 nf 1 guard 1 conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
@@ -145,12 +145,20 @@ set chain(4) $slots(4)
 # Points on each node track, filled in as the stubs and risers are drawn
 foreach leg {p n} { for {set k 0} {$k < 6} {incr k} { set points($leg$k) {} } }
 
+# The arrays are drawn without the generator's Metal2 pads on the heads, which
+# coupled neighbouring segments of the two legs. Each head gets one via under its stub.
+proc head {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y + 0.145}]
+    via via1 $x $y
+}
 proc bottom_stub {x y_track} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$::unit_y - 1.3}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$::unit_y - 1.215}]
+    head $x [expr {$::unit_y - 1.365}]
     via via2 $x $y_track
 }
 proc top_stub {x y_track} {
-    rect metal2 [expr {$x - 0.15}] [expr {$::unit_y + 1.3}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$::unit_y + 1.215}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+    head $x [expr {$::unit_y + 1.365}]
     via via2 $x $y_track
 }
 proc track {y x1 x2} {
@@ -207,15 +215,19 @@ foreach leg {p n} lane {-48.6 -49.3} {
 # and the serpentine ends at the bottom, where a and b leave for the east edge
 proc fixed_stub {x y_track} {
     if {$y_track > $::fixed_y} {
-        rect metal2 [expr {$x - 0.15}] [expr {$::fixed_y + 10.2}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {$::fixed_y + 10.09}] [expr {$x + 0.15}] [expr {$y_track + 0.15}]
+        head $x [expr {$::fixed_y + 10.24}]
     } else {
-        rect metal2 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$::fixed_y - 10.2}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y_track - 0.15}] [expr {$x + 0.15}] [expr {$::fixed_y - 10.09}]
+        head $x [expr {$::fixed_y - 10.24}]
     }
     via via2 $x $y_track
 }
-# Fixed straps: p on the inner tracks and n on the outer ones, with the feeds
-# between them at the top, and a and b leaving on tracks 1.9 um apart
-foreach leg {p n} end {a b} lane {48.5 49.2} strap {0 3} feed {1 2} exit {3 0} {
+# The two legs' straps run 1.9 um apart, and so do a and b where they leave.
+# Node 5 comes up on Metal2 for p and on Metal4 for n, because the two lanes
+# run side by side for 10 um.
+foreach leg {p n} end {a b} lane {48.5 49.2} lane_layer {metal2 metal4} lane_via {via2 via3} \
+        strap {0 3} feed {1 3} exit {3 0} {
     set columns [expr {$leg eq "p" ? {1 3 5 7 9} : {2 4 6 8 10}}]
     for {set i 0} {$i < 4} {incr i} {
         set x1 [fixed_column_x [lindex $columns $i]]
@@ -234,9 +246,9 @@ foreach leg {p n} end {a b} lane {48.5 49.2} strap {0 3} feed {1 2} exit {3 0} {
     set y [fixed_top_y $feed]
     fixed_stub $x $y
     track $y $lane $x
-    rect metal2 [expr {$lane - 0.15}] [expr {[node_y $leg 5] - 0.15}] [expr {$lane + 0.15}] [expr {$y + 0.15}]
-    via via2 $lane $y
-    via via2 $lane [node_y $leg 5]
+    rect $lane_layer [expr {$lane - 0.15}] [expr {[node_y $leg 5] - 0.15}] [expr {$lane + 0.15}] [expr {$y + 0.15}]
+    via $lane_via $lane $y
+    via $lane_via $lane [node_y $leg 5]
     lappend points(${leg}5) $lane
 
     set x [fixed_column_x [lindex $columns end]]
