@@ -59,7 +59,10 @@ set out_x [expr {$xc + 3.6}]
 # strip gets its own short via stack under the strap instead.
 set common {guard 1 conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0}
 set source [generate sg13_lv_pmos w 4 l 1 nf 4 {*}$common]
-set follower [generate sg13_lv_pmos w 5 l 0.5 nf 4 {*}$common]
+
+# The follower's contact strips cover 70% of each finger. Its drain strips are
+# on vss beside the gate, and the full length added 0.3 fF to the switch node.
+set follower [generate sg13_lv_pmos w 5 l 0.5 nf 4 diffcov 70 {*}$common]
 place $source $xc $source_y
 place $follower $xc $follower_y
 
