@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2, and a review of the plan for the drawn core added DR-8 to DR-11. R3-1 to R3-3 are cases that the corners and mismatch of the first cut did not reach. Drawing the core changed the capacitor (R4-1), and that change was reviewed in the same way, by a reviewer with no part in it, working exact periodic steady-state calculations (R4-2 to R4-7). The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
+The plan was reviewed before design work by reviewers who had no part in it, with the requirements and the plan only. They worked concrete cases through it and reported the faults below, each with the case that fails. A second review of the plan added R2-1 and R2-2, and a review of the plan for the drawn core added DR-8 to DR-11. R3-1 to R3-3 are cases that the corners and mismatch of the first cut did not reach. Drawing the core changed the capacitor (R4-1), and that change was reviewed in the same way, by a reviewer with no part in it, working exact periodic steady-state calculations (R4-2 to R4-7). With the whole specification built, a review of the landed design and of the plan for the drawn leaves, the macro and the enable mode added DR-12 to DR-18. The table keeps the result: the failing case, its severity, the fix, and the test or run that covers it. Where the part that a test needs is not built yet, the finding names the open item of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,41 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - minor
      - trim_check runs the model's code and both neighbours on the transistors at typical in parallel, three tones each, and prints whether the model's code is the nearest and the transistors' band at it.
      - Rows trim_check_nearest and trim_check_bandwidth. The band at the model's code 13 is 79.1 kHz. Code 12 is nearer the target on the transistors (0.012 dB against 0.062 dB), so trim_check_nearest misses and stays open with DR-9 (``signoff run``, 2026-12-23).
+   * - DR-12
+     - switch_rsw drove a and b of one phase in phase, so the coupling of about 0.2 pF between opposite plates dropped out of the model's C, while in the filter the opposite plate swings in antiphase. The model's C was 0.66% small, about half of its 1.3% gap to the transistors.
+     - serious
+     - switch_rsw drives b in antiphase for C and for Cp. The rest of the gap was looked for one substitution at a time on the transistors (followers, legs, final drivers).
+     - C reads 61.38 pF against 60.96 pF in phase at typ (switch_rsw). ``make substitutions`` at typ: the followers narrow the band by 0.09%, the gate edges by 0.42%, and the drawn legs' capacitance widens it by 1.3% (doc/records.md). Rows model_mean_ratio (0.032 dB worst) and trim_check_nearest (met, code 12) with every leaf drawn (``signoff run signoff/punctra.toml``, 2026-12-23).
+   * - DR-13
+     - The frozen .noise run sees only the followers at f0, because the held capacitor shorts the leg's noise there, so the datasheet's 17.3 nV/√Hz was 6 dB optimistic for the running filter.
+     - serious
+     - The noise bench adds 4kT·R·G0 of the loop resistance from the same netlist to the followers' density, and the datasheet gives that sum as the in-band estimate.
+     - Noise bench at every corner: 34.1 nV/√Hz at typ, 28.6 to 40.1 nV/√Hz over the corners, of which the followers' frozen run is 17.3 nV/√Hz at typ (datasheet, Noise).
+   * - DR-14
+     - With en low, a pull-up on the bias gates feeds the chip's 10 uA sink from vdd, so standby is at least 10 uA against the 1 uA target.
+     - serious
+     - A series switch between the ibias pin and the internal bias line, open with en low, and only the internal line pulled up.
+     - Not built yet: the enable mode stands in ``signoff/pending`` (punctra_enable).
+   * - DR-15
+     - A cleared ring still clocks its four flip-flops at 20 MHz in standby, 1.4 to 2 uA from the kit's Liberty, over the 1 uA target, and the d_cosim benches draw nothing for the phase generator.
+     - serious
+     - Gate clk4 with en at the block's input with the kit's clock-gate cell, and measure standby with the phase generator as transistors.
+     - The idd bench now runs the phase generator on the kit's standard cells (0.078 mA at typ). The enable mode itself stands in ``signoff/pending`` (punctra_enable).
+   * - DR-16
+     - Drawn leaves that keep every finger would add about 131 devices to every whole-filter run, near 49 minutes of CI on 8 cores.
+     - serious
+     - Every drawn leaf, the core too, is simulated on layout/extract_merged.tcl's extraction: one device per transistor with its width and junctions summed and all of Magic's capacitance, matched by signoff's LVS.
+     - doc/bench_times.md, and the wall time that ``.ci/run`` prints (README).
+   * - DR-17
+     - Four smaller findings: 10 ps of overlap gives 38.1 dB of image rejection at 60 pF, Cp must also be measured with b in antiphase, cmbuf_loop loaded vcm with the first cut's legs (20 kΩ into 100 pF), and core_tone held its legs at 35.2 kΩ at every corner.
+     - minor
+     - The 100 ps gap row guards the overlap. switch_rsw drives b in antiphase (DR-12). cmbuf_loop loads vcm with rppd legs sized to 31.6 and 38.3 kΩ into sixteen 50 um cap_cmim units each, and core_tone takes the trimmed code's leg resistance of each corner (30.8 to 37.8 kΩ).
+     - Rows phase_gap and cmbuf_phase_margin (75.6° worst, the 1 pF load alone; 105° and more with the filter's legs), and core_gain_f0 of ``signoff/punctra_core.toml``.
+   * - DR-18
+     - The model read the image 3 to 7 dB pessimistic against an ideal-switch run of its own circuit.
+     - serious
+     - The error was in overlaps: the model let Cp settle at once, while with two switches on it settles in about 9 ps, as long as a short overlap. Each node now keeps its own deviation while two switches are on. Without overlap the model already agreed, and the review's 65.7 dB was not reproduced.
+     - ``make image-ideal``: six samples at slow_cold agree within 0.14 dB. Tests model-4.5 to 4.7 (one skewed edge, 10 ps of overlap with Cp) against the ideal-switch deck. ``make image-transistors`` on the transistors (doc/records.md).
    * - R3-1
      - Nothing showed the filter away from 4 MHz, though the code trimmed at 4 MHz must hold from f0 = 1 MHz to 5 MHz, where sharing and the gate edges change.
      - serious
