@@ -82,9 +82,10 @@ This runs the Tcl tests of the measurement code and then `signoff run`, whole, o
 | xschem | netlists of the leaf cells, in batch mode |
 | Tcl 8.6 with tcltest | benches, measurement code and its tests |
 | IHP SG13G2 kit under $PDK_ROOT | models of sg13_lv devices, rppd and cap_cmim, device generators and DRC decks |
-| Magic 8.3 | the core layout, from the kit's device generators |
-| KLayout 0.30 | the picture of the core layout |
+| Magic 8.3 | the layout of every leaf, from the kit's device generators, and its extraction |
+| KLayout 0.30 | the pictures of the layouts |
 | OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the phase generator's stock flow on sg13g2_stdcell |
+| Yosys with read_slang | the phase generator mapped onto sg13g2_stdcell for the supply-current bench |
 | gnuplot 6 | the datasheet's curves (`make plots`, outside CI) |
 
 ## Contents
@@ -92,13 +93,13 @@ This runs the Tcl tests of the measurement code and then `signoff run`, whole, o
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: punctra_rtrim, punctra_core, punctra_predrv, punctra_cmbuf, punctra_outbuf |
-| layout/ | the Magic script that draws punctra_core (`make layout`) and the script of its picture (`make layout-png`) |
-| spice/ | the top level punctra and the d_cosim wrapper of the phase generator |
+| layout/ | one Magic script for each leaf (`make layout`), the extraction with one device per transistor (`make extract`) and the script of the pictures (`make layout-png`) |
+| spice/ | the top level punctra, the d_cosim wrapper of the phase generator, the wiring estimate between the leaves, and the generator of the phase generator's standard-cell netlist |
 | rtl/ | the phase generator |
 | model/ | the real-number model and its testbench, the trim target and the routed phase delays (both generated, see their first lines) |
 | flow/ | the phase generator's configuration of the stock flow |
 | benches/ | ngspice decks, the whole-filter and model benches, and the phase generator's bench, reset test and flow script |
-| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios, settling times, and the driver of the real-number model |
+| tcl/punctra/ | measurement code: coherent DFT, closed form, trim search, loop margin, resonance fit, width from the two side ratios, settling times, the driver of the real-number model and the model's circuit with ideal switches |
 | tests/ | Tcl tests, the planted faults and the crossing configuration |
-| signoff/ | the configuration, the locked limits and the open items |
-| doc/ | the datasheet, design notes, the design review, run times, records, the curves and their gnuplot scripts (doc/plots/) and the picture of the core layout |
+| signoff/ | the configurations of the whole filter and of each drawn leaf, the locked limits and the open items |
+| doc/ | the datasheet, design notes, the design review, run times, records, the curves and their gnuplot scripts (doc/plots/) and a picture of each leaf's layout |
