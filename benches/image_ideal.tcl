@@ -4,15 +4,9 @@
 source [file join [file dirname [info script]] wholefilter.tcl]
 
 set f0 $::wholefilter::f0
-set offset 20e3
-set tone [expr {$f0 + $offset}]
-set image [expr {$f0 - $offset}]
-set window [expr {1.0 / $offset}]
+lassign [wholefilter::image_tones] tone image window
 set tones [list $::wholefilter::amplitude $tone 0]
-
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
-set code [dict get [wholefilter::trim $trimmed] code]
-set model [wholefilter::model_parameters [wholefilter::block_parameters corner] $code]
+lassign [wholefilter::trimmed_model] code corner model
 
 # The ideal run starts from zero, so it settles for 20 envelope time constants
 lassign [wholefilter::model_spectrum image $model $tones 30e-6 $window [list $tone $image]] wanted unwanted

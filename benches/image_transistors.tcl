@@ -3,23 +3,15 @@
 
 source [file join [file dirname [info script]] wholefilter.tcl]
 
-set f0 $::wholefilter::f0
-set offset 20e3
-set tone [expr {$f0 + $offset}]
-set image [expr {$f0 - $offset}]
-set window [expr {1.0 / $offset}]
+lassign [wholefilter::image_tones] tone image window
 set tones [list $::wholefilter::amplitude $tone 0]
 
 # The run starts from the steady state of the input tone alone, so the image
 # settles from zero with the envelope time constant of about 4 us
 set settle 30e-6
 
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
-set code [dict get [wholefilter::trim $trimmed] code]
-set here [wholefilter::block_parameters corner]
-set model [wholefilter::model_parameters $here $code]
-
-set data [::punctra::read_columns [wholefilter::tone_run image $here $code $tones $settle $window]]
+lassign [wholefilter::trimmed_model] code corner model
+set data [::punctra::read_columns [wholefilter::tone_run image $corner $code $tones $settle $window]]
 set times [dict get $data time]
 set output [lmap p [dict get $data v(outp)] n [dict get $data v(outn)] {expr {$p - $n}}]
 set wanted [dict get [::punctra::tone $times $output $tone $settle [wholefilter::periods $tone $window]] amplitude]

@@ -2,23 +2,14 @@
 
 source [file join [file dirname [info script]] wholefilter.tcl]
 
-set f0 $::wholefilter::f0
-set offset 20e3
-set tone [expr {$f0 + $offset}]
-set image [expr {$f0 - $offset}]
+lassign [wholefilter::image_tones] tone image window
 
-# Both tones are coherent over 50 us. The run starts from the steady state of
-# the input tone only, so the image needs a long settle to leave no transient
-# in its bin.
-set window [expr {1.0 / $offset}]
+# The run starts from the steady state of the input tone only, so the image
+# needs a long settle to leave no transient in its bin
 set settle 30e-6
 
-# Code from the production trim at 27 C and 1.2 V, same sample
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
-set code [dict get [wholefilter::trim $trimmed] code]
+lassign [wholefilter::trimmed_model] code corner model
 
-set here [wholefilter::block_parameters corner]
-set model [wholefilter::model_parameters $here $code]
 proc rejection {name model} {
     global tone image settle window
     lassign [wholefilter::model_spectrum $name $model [list $::wholefilter::amplitude $tone 0] \

@@ -235,6 +235,24 @@ proc ::wholefilter::model_parameters {parameters code} {
     return $model
 }
 
+# Code from the production trim at 27 C and 1.2 V, and the block runs and
+# model parameters at the corner's own supply and temperature, same sample:
+# a list of code, block parameters and model parameters
+proc ::wholefilter::trimmed_model {} {
+    variable trim_temp
+    variable trim_vdd
+    set code [dict get [trim [block_parameters trim $trim_temp $trim_vdd]] code]
+    set here [block_parameters corner]
+    return [list $code $here [model_parameters $here $code]]
+}
+
+# Input at f0 + 20 kHz, its image at f0 - 20 kHz, and a window of 50 us
+# that holds whole periods of both
+proc ::wholefilter::image_tones {} {
+    variable f0
+    return [list [expr {$f0 + 20e3}] [expr {$f0 - 20e3}] 50e-6]
+}
+
 # Routed arrivals of ph[3:0] from the phase generator's flow, each less the
 # mean of all eight, at the flow's corner for this process (both at typical)
 proc ::wholefilter::routed_skew {} {

@@ -1,49 +1,10 @@
 # Punctra core: common-centroid MIM array, switches and final drivers (make layout)
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
-file mkdir $out
-
-proc um {value} { format %.3fum $value }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
-    paint $layer
-}
-
-proc stack {layers x1 y1 x2 y2} {
-    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
-}
+set top punctra_core
+source [file join [file dirname [info script]] common.tcl]
 
 # Mirror of a rectangle about y = 0, for row B
 proc mirrored {layer x1 y1 x2 y2} { rect $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}] }
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-# Each generator call places an instance at the box; keep the cell and drop the instance
-proc generate {device args} {
-    box 0 0 0 0
-    set known [cellname list children punctra_core]
-    magic::gencell sg13g2::$device generated {*}$args
-    foreach child [cellname list children punctra_core] {
-        if {$child ni $known} { set cell $child }
-    }
-    select cell generated
-    delete
-    return $cell
-}
-
-proc label_on {name layer x1 y1 x2 y2 {port 0}} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3f $value}]
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
 
 load punctra_core
 
