@@ -43,10 +43,8 @@ hbt = "wcs"
 [library]
 cells = ["punctra_rtrim", "punctra_core", "punctra_predrv", "punctra_cmbuf", "punctra_outbuf"]
 schematic = "build/netlist/{cell}.spice"
-
-[[cell]]
-name = "punctra_core"
-layout = "build/layout/punctra_core.gds"
+layout = "build/layout/{cell}.gds"
+extracted = "build/extracted_merged/{cell}.spice"
 
 [spice]
 options = "reltol=1e-4 method=gear"
