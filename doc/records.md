@@ -120,3 +120,18 @@ The bench runs the transistor filter at the model's code (13) four times with th
 | final drivers replaced by 20 ps edges | 79.919 kHz | −0.64% | −2.464 dB |
 
 So the followers narrow the band by 0.09%, the real gate edges narrow it by 0.42%, and the capacitance along the rppd legs widens it by 1.3%. The model takes Cp without the legs and has ideal switches and no followers, so on the drawn trim array it is 0.22% narrower than the transistors, where with the schematic trim array (the same bench one hour earlier) it was 0.51% wider: 79.409 against 79.004 kHz. A linear follower explains the small part that the followers take, and the 14% of the earlier note was the combination of ideal legs and no followers in one scratch run (design notes, Model against transistors). The run took 690 CPU seconds.
+
+## Image on transistors against the model (make image-transistors, 2026-12-23, every leaf drawn)
+
+The bench runs the whole transistor filter at slow_cold and 1.08 V for one mismatch sample at the code of the production trim, with a tone of 100 mVpp differential at f0 + 20 kHz, 30 us of settle and a 50 us window, and reads outp − outn at f0 − 20 kHz against f0 + 20 kHz. The model runs with the block parameters of the same sample. The first six samples of model_image were run.
+
+| Sample | Transistors | Model |
+|---|---|---|
+| 1 | 77.43 dB | 63.60 dB |
+| 2 | 68.64 dB | 72.20 dB |
+| 3 | 71.73 dB | 65.90 dB |
+| 4 | 73.27 dB | 65.13 dB |
+| 5 | 75.41 dB | 61.49 dB |
+| 6 | 66.97 dB | 59.85 dB |
+
+The worst sample is the same on both (sample 6), and the model reads it 7.1 dB below the transistors. On five samples the model is 5.8 to 13.8 dB pessimistic and on one 3.6 dB optimistic. At these levels the image comes from mismatch of the edges, the switches and the capacitors, each of which the model takes from block runs of the same sample, while the transistors also carry the mismatch of the legs, the followers and the gate waveforms, which the model does not. Both stay far above the 40 dB of the specification. The code was 3 in every sample, and each run took 483 to 519 CPU seconds.
