@@ -134,4 +134,4 @@ The bench runs the whole transistor filter at slow_cold and 1.08 V for one misma
 | 5 | 75.41 dB | 61.49 dB |
 | 6 | 66.97 dB | 59.85 dB |
 
-The worst sample is the same on both (sample 6), and the model reads it 7.1 dB below the transistors. On five samples the model is 5.8 to 13.8 dB pessimistic and on one 3.6 dB optimistic. At these levels the image comes from mismatch of the edges, the switches and the capacitors, each of which the model takes from block runs of the same sample, while the transistors also carry the mismatch of the legs, the followers and the gate waveforms, which the model does not. Both stay far above the 40 dB of the specification. The code was 3 in every sample, and each run took 483 to 519 CPU seconds.
+The worst sample is the same on both (sample 6), and the model reads it 7.1 dB below the transistors. On five samples the model is 5.8 to 13.8 dB pessimistic and on one 3.6 dB optimistic. The model takes the mismatch of the legs, the switches, the capacitors and the edges from block runs of the same sample. The transistors also carry the followers' mismatch and the shape of each gate edge, which the model does not, and this run does not tell which part makes the difference. Both stay far above the 40 dB of the specification. The code was 3 in every sample, and each run took 483 to 519 CPU seconds.
