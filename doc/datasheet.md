@@ -125,6 +125,22 @@ The figures are from `signoff sim signoff/punctra.toml noise --corner typ,slow_c
 
 ## Layout
 
-The drawn core (switches, final drivers and four capacitors, doc/punctra_core_layout.png) measures 202,470 um². Each capacitor is sixteen cap_cmim units of 50 um in an 8 x 8 common-centroid array, 160,000 um² of MIM in all. That is 92% of the kit's recommended total MIM area of 174,800 um² for a whole chip (rule MIM.gR), which leaves about 14,800 um² (about 22 pF) of cap_cmim for the rest of the chip. The trim array, the drivers, the vcm buffer and the followers are not drawn yet, and the top level carries estimated wiring of 50 fF on a and b and 20 fF on each phase line until they are.
+Every analog leaf is drawn from the kit's device generators by its own script and checked alone with the kit's DRC deck, LVS and extraction (`signoff run signoff/punctra_CELL.toml`, SIGNOFF PASS for each on 2026-12-23). The areas are those of LVS's cell boxes. The leaves are not yet assembled into one macro, so the top level still carries estimated wiring of 50 fF on a and b and 20 fF on each phase line.
+
+| Leaf | Instances | Area of one | Matching and placement |
+|---|---|---|---|
+| punctra_core | 1 | 202,470 um² | 8 x 8 common-centroid array of 50 um cap_cmim units, switches and final drivers in the central channel |
+| punctra_rtrim | 1 | 3,772 um² | both legs' unit segments interdigitated in one rppd array with each bit spread about its centre, a dummy at each end, paired bypass switches on one gate line |
+| punctra_cmbuf | 1 | 2,594 um² | input pair as a common-centroid 8-finger device (A A B B B B A A), mirror side by side, tail and bias diode from one row of equal units, divider units interdigitated with dummies |
+| punctra_outbuf | 2 | 130.4 um² | follower in its own n-well tied to its source, current source in a second well |
+| punctra_predrv | 4 | 29.6 um² | three inverters in a row, vdd and vss rails along the long edges |
+
+The leaves add up to 209,220 um², of which the core's MIM is 160,000 um², sixteen 50 um units for each capacitor. That is 92% of the kit's recommended total MIM area of 174,800 um² for a whole chip (rule MIM.gR), which leaves about 14,800 um² (about 22 pF) of cap_cmim for the rest of the chip.
 
 ![Core layout](punctra_core_layout.png)
+
+![Trim array](punctra_rtrim_layout.png)
+
+![Common-mode buffer](punctra_cmbuf_layout.png) ![Output follower](punctra_outbuf_layout.png) ![Phase driver](punctra_predrv_layout.png)
+
+The pictures are drawn by `make layout-png`.
