@@ -96,6 +96,16 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Diffusion of the smallest driver device.** MN1 of the driver (0.15 um) extracts with 0.1005 pm² of drain and source against 0.051 pm² in the schematic, because the kit widens the diffusion at the contacts of so narrow a device. LVS accepts it, and the gap figures include it.
 
+**Metal2 strips against the gate bar of the buffer.** For the long-channel devices with joined gates, the generator ends each strip's Metal2 0.15 um from its own Metal2 gate bar, and the kit's deck found 22 M2.b faults on the bias row and the mirror. Both devices are drawn without Metal2 on their strips (`viasrc 0 viadrn 0`). Each strip that we wire is reached through its own Via1 on a 0.3 x 0.5 um Metal2 pad, and the drain of each diode-connected device reaches its gate bar in Metal1.
+
+**Metal2 pads of the buffer under the minimum area.** The rppd end pads (0.36 x 0.37 um) and the input quad's separate gate pads (0.28 x 0.29 um) are under the 0.144 um² minimum, and the deck found 21 M2.d faults. The unused end pads of the divider grow to 0.42 um, and every gate pad of the quad is stretched to 0.525 um on the side away from the strips.
+
+**Divider in units of 73 um.** Each 146 um resistor of the VDD/4 divider is drawn as two 73 um strips placed R1 R2 R3 R4 R4 R3 R2 R1 between two dummies, so each resistor's units share the array's centre. The schematic lists the same units so that LVS compares unit with unit.
+
+**Switch-node capacitance of the drawn trim array and followers.** With the trim array and the followers drawn, switch_rsw read 151.1 fF at slow_cold, over our 150 fF row (139.8 fF with their schematics). a and b swing in antiphase, so a coupling between the p and n legs sees twice the swing and loads a and b four times as much as the same capacitance to vss. In the first layout the two legs' node, jumper and top tracks alternated p, n, p, n, 0.64 um apart, and the fixed array's straps and a and b themselves ran on neighbouring tracks. Each leg's tracks are now kept together, and the two groups meet only where both sides sit near AC ground at mid codes (inp and inn, bit 0, bit 2). The fixed straps of the two legs and a and b run 1.9 um apart. Most of what remained between neighbouring segments came from the rppd generator's Metal2 pads on the heads, so the arrays are drawn with `vias 0` and each head gets one via under its stub. Node 5 comes up on Metal2 for p and on Metal4 for n, because the two lanes run side by side for 10 um. In the follower most of the input's capacitance to vss came from the drain strips beside the gate fingers, whose contacts now cover 70% of each finger with the gain unchanged (−0.204 dB at slow_hot). The trim array's share of Cp at a fell from 12.6 to 7.0 fF, by a resistive-network weighting of its extracted capacitors, and switch_rsw reads 144.9 fF at slow_cold (`signoff sim signoff/punctra.toml switch_rsw --corner slow_cold --samples 0`, 2026-12-23).
+
+**Circuit faults on drawn blocks.** The planted faults of the buffer and the trim array changed only the schematic. Once both blocks were drawn, the patched schematic no longer matched the extraction, so signoff refused the netlist and the row gave no value, which is no catch. Each patch now makes the same slip in the schematic and in the layout script, and its build is `make all`: the buffer's pair drains swapped (cm_offset reads 810 to 990 mV) and the trim array's fixed segments 16 um long (trim_covers_narrow reads 82.5 kHz at fast_cold).
+
 **Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s).
 
 ## Model
@@ -124,6 +134,8 @@ model/punctra_model.sv steps the four capacitors and the two switch nodes from o
 
 **Build of the trim fault.** The planted fault of the trim array first rebuilt only the netlists, but model_trim also needs the model, the RTL and the core layout in the copy. Its build is `make all`.
 
+**Noise of the loop resistance.** The noise bench first took the leg resistance from a DC fixture at 10 mV and read 32.4 kΩ at code 14, where rtrim reads 35.2 kΩ. The deck needs `rshunt` for the plates behind open switches, and at DC every node of the leg leaks about 0.3 nA through it, about 30 nA in all against the leg's 280 nA. The leg and the switch are now read small-signal (1 kHz and 1 MHz), where the shunts weigh under 0.1%.
+
 ## Phase generator
 
 **Skew of ph3.** The next-state logic reads ph0 to ph2 but not ph3, so in the first routed result ph3 left about 150 ps ahead of the others at slow, 120 ps of skew against the quarter of the smallest gap (47.7 ps). A hook after global placement (flow/punctra_phasegen/balance_phases.tcl) moves those loads behind the port buffers, so each register drives its port buffer alone. The skew is now 4.3 ps at slow and 3.8 ps at fast.
@@ -147,6 +159,12 @@ model/punctra_model.sv steps the four capacitors and the two switch nodes from o
 **Parallel ngspice runs in one bench.** The first cut of the parallel runner joined background jobs with `&;`, which bash refuses, so the first `make trim-transistors` stopped before any run. The jobs are now written one per line.
 
 **Parallel sims of one bench.** Two `signoff sim` runs of the same bench share one output folder, which each empties first. We run one `signoff sim` with a list of corners, or give each its own `--out`.
+
+**A variable shared by two steps of the tone deck.** The substitution study let the tone deck take another top level, held in a variable named level. The deck's trim loop used the same name for each bit, so the first decks included a file named 1 and stopped. The top level's variable is now toplevel.
+
+**Repeated times in a written table.** With 20 ps gate ramps ngspice takes time steps under 10 fs next to each breakpoint, and wrdata's default 8 digits printed two equal times, which the tone reader refuses. The tone decks set numdgt to 12.
+
+**The phase generator on standard cells.** The supply current bench needs the phase generator's own current, which d_cosim does not draw. Yosys maps the RTL onto sg13g2_stdcell at typical (`make phasegen-cells`), and spice/phasegen_cells.tcl writes its subcircuit with every cell pin in the order of the kit's SPICE. The top level names only the subcircuit punctra_phasegen, and each deck includes one view of it, the RTL through d_cosim or the standard cells.
 
 **Phase generator bridges.** XSPICE bridges and d_cosim default to 1 ns delays. The bridges and the d_cosim model set 100 ps, and every bench uses the same model line.
 
