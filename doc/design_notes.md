@@ -104,7 +104,7 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Switch-node capacitance of the drawn trim array and followers.** With the trim array and the followers drawn, switch_rsw read 151.1 fF at slow_cold, over our 150 fF row (139.8 fF with their schematics). a and b swing in antiphase, so a coupling between the p and n legs sees twice the swing and loads a and b four times as much as the same capacitance to vss. In the first layout the two legs' node, jumper and top tracks alternated p, n, p, n, 0.64 um apart, and the fixed array's straps and a and b themselves ran on neighbouring tracks. Each leg's tracks are now kept together, and the two groups meet only where both sides sit near AC ground at mid codes (inp and inn, bit 0, bit 2). The fixed straps of the two legs and a and b run 1.9 um apart. Most of what remained between neighbouring segments came from the rppd generator's Metal2 pads on the heads, so the arrays are drawn with `vias 0` and each head gets one via under its stub. Node 5 comes up on Metal2 for p and on Metal4 for n, because the two lanes run side by side for 10 um. In the follower most of the input's capacitance to vss came from the drain strips beside the gate fingers, whose contacts now cover 70% of each finger with the gain unchanged (−0.204 dB at slow_hot). The trim array's share of Cp at a fell from 12.6 to 7.0 fF, by a resistive-network weighting of its extracted capacitors, and switch_rsw reads 144.9 fF at slow_cold (`signoff sim signoff/punctra.toml switch_rsw --corner slow_cold --samples 0`, 2026-12-23).
 
-**Circuit faults on drawn blocks.** The planted faults of the buffer and the trim array changed only the schematic. Once both blocks were drawn, the patched schematic no longer matched the extraction, so signoff refused the netlist and the row gave no value, which is no catch. Each patch now makes the same slip in the schematic and in the layout script, and its build is `make all`: the buffer's pair drains swapped (cm_offset reads 810 to 990 mV) and the trim array's fixed segments 16 um long (trim_covers_narrow reads 82.5 kHz at fast_cold).
+**Circuit faults on drawn blocks.** The planted faults of the buffer and the trim array changed only the schematic. Once both blocks were drawn, the patched schematic no longer matched the extraction, so signoff refused the netlist and the row gave no value, which is no catch. Each patch now makes the same slip in the schematic and in the layout script, and its build is `make all`: the buffer's pair drains swapped (cm_offset reads 810 to 990 mV) and the trim array's fixed segments 16 um long (trim_covers_narrow reads 82.5 kHz at fast_cold). The shorter segments also break the kit's rule Rppd.c at their heads, which this fault does not rely on.
 
 **Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s).
 
