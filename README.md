@@ -17,48 +17,51 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From the `signoff run` of both configurations inside `.ci/run` on a clean clone, 2026-12-23 (commit 41722d3, 210 passed, 0 failed; earlier clean-clone runs on 46a60e3 and cc6cd23 printed the same worst figures), worst over the corners typ, slow_cold, slow_hot and fast_cold. The core (switches, final drivers and the four capacitors) is drawn, and every bench that holds it simulates its extracted netlist (last column). The trim array, the drivers, the common-mode buffer and the followers are still schematics, with estimated wiring between them and the core. The real-number model takes its parameters from block runs at the same corner and sample. `signoff run signoff/punctra_core.toml` ends SIGNOFF PASS (DRC with the kit's deck, LVS, extraction, the core's own gain row and the planted layout fault). `signoff run signoff/punctra.toml` ends SIGNOFF OPEN, with the two open items of signoff/pending.
+From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-23 (commit 4dd1eb9, 218 passed, 0 failed, 984 s of wall time), worst over the corners typ, slow_cold, slow_hot and fast_cold. Every analog leaf is drawn: the core (switches, final drivers and the four capacitors), the trim array, the phase drivers, the common-mode buffer and the followers. Every transistor bench simulates the leaves on their extractions, each transistor one device of its summed width with all of Magic's capacitance (`make extract`), and the wiring between the leaves is still an estimate in spice/punctra_wires.spice. The real-number model takes its parameters from block runs on the same netlists at the same corner and sample. All six configurations end SIGNOFF PASS: the whole filter (signoff/punctra.toml) and each leaf alone (DRC with the kit's deck, LVS, extraction and its own row). The open items of signoff/pending are the assembled macro and the enable mode, which are not built yet.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Gain at f0 at the outputs | ≥ −3.5 dB | −2.61 dB | fast_cold | extracted core, other blocks schematics |
-| Rejection at f0 − 1 MHz | ≥ 24 dB | 29.1 dB | fast_cold | extracted core, other blocks schematics |
-| Rejection at f0 + 1 MHz | ≥ 24 dB | 27.1 dB | fast_cold | extracted core, other blocks schematics |
-| Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.49 dB | slow_cold | extracted core, other blocks schematics |
-| Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 29.1 dB | slow_cold | extracted core, other blocks schematics |
-| Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.2 dB | slow_cold | extracted core, other blocks schematics |
-| Supply current | ≤ 0.35 mA | 0.076 mA | typ | extracted core, other blocks schematics |
-| Response near f0 against the closed form | ≤ 0.5 dB | 0.16 dB | typ | extracted core, other blocks schematics |
-| CMBUF phase margin | ≥ 60° | 78.5° | slow_cold | CMBUF schematic alone |
-| Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 77.4 to 81.0 kHz | slow at 105 C, 1.08 V; fast at −40 C, 1.32 V | model |
-| Bandwidth at code 0, 27 C, 1.2 V | ≥ 80 kHz | 85.9 kHz | slow | model |
-| Bandwidth at code 31, 27 C, 1.2 V | ≤ 80 kHz | 74.7 kHz | fast_cold | model |
+| Gain at f0 at the outputs | ≥ −3.5 dB | −2.63 dB | fast_cold | every leaf extracted |
+| Rejection at f0 − 1 MHz | ≥ 24 dB | 28.9 dB | slow_cold | every leaf extracted |
+| Rejection at f0 + 1 MHz | ≥ 24 dB | 26.9 dB | fast_cold | every leaf extracted |
+| Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.48 dB | slow_cold | every leaf extracted |
+| Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 28.9 dB | slow_cold | every leaf extracted |
+| Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.0 dB | slow_cold | every leaf extracted |
+| Supply current | ≤ 0.35 mA | 0.078 mA | typ | every leaf extracted, phase generator on standard cells |
+| Response near f0 against the closed form | ≤ 0.5 dB | 0.18 dB | typ | every leaf extracted |
+| CMBUF phase margin with its real load | ≥ 60° | 74.8° | fast_cold | extracted CMBUF alone |
+| Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 78.6 to 81.4 kHz | slow at 105 C, 1.08 V; typ at −40 C, 1.32 V | model |
+| Bandwidth at code 0, 27 C, 1.2 V | ≥ 80 kHz | 85.3 kHz | slow | model |
+| Bandwidth at code 31, 27 C, 1.2 V | ≤ 80 kHz | 74.0 kHz | fast_cold | model |
 | Largest bandwidth step between codes | ≤ 5% | 2.65% | fast_cold | model |
-| Bandwidth trimmed with Cp 25 fF below or above its block run | 72 to 88 kHz | 78.0 and 81.7 kHz | slow, fast_cold | model |
-| Image rejection, 10 mismatch samples | ≥ 40 dB (stretch 50) | 58.7 dB | slow_cold | model |
-| Model against transistors, ratio of f0 + 40 kHz to f0 | ≤ 0.4 dB | 0.061 dB | slow_cold | model, extracted core |
-| Model against transistors, mean of both side ratios | ≤ 0.05 dB | 0.059 dB, missed | slow_hot | model, extracted core |
-| Model against transistors, gain at f0 | ≤ 0.1 dB | 0.028 dB | slow_hot | model, extracted core |
-| Model's trim code nearest on the transistors | code 13 | code 12 is nearer, missed | typ | extracted core |
-| Bandwidth on the transistors at the model's code | 72 to 88 kHz | 79.1 kHz | typ | extracted core, other blocks schematics |
-| Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.09 dB | slow_cold | extracted core, other blocks schematics |
-| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.73 dB | fast_cold | extracted core, other blocks schematics |
-| Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 73.7 kHz | slow_hot | extracted core, other blocks schematics |
-| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 77.3 kHz | slow_hot | extracted core, other blocks schematics |
-| Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.08 dB | fast_cold | extracted core alone |
-| Switch-node capacitance Cp, with 50 fF of estimated wiring | ≤ 150 fF | 139.8 fF | slow_cold | extracted core, RTRIM and OUTBUF schematics |
-| Spread of C between the four capacitors | ≤ 0.2% | 0.010% | fast_cold | extracted core alone |
+| Bandwidth trimmed with Cp 25 fF below or above its block run | 72 to 88 kHz | 79.2 and 81.8 kHz | slow, fast_cold | model |
+| Image rejection, 10 mismatch samples | ≥ 40 dB (stretch 50) | 59.8 dB | slow_cold | model |
+| Model against transistors, ratio of f0 + 40 kHz to f0 | ≤ 0.4 dB | 0.029 dB | slow_cold | model, every leaf extracted |
+| Model against transistors, mean of both side ratios | ≤ 0.05 dB | 0.020 dB | slow_hot | model, every leaf extracted |
+| Model against transistors, gain at f0 | ≤ 0.1 dB | 0.029 dB | fast_cold | model, every leaf extracted |
+| Model's trim code nearest on the transistors | code 12 | code 12 | typ | every leaf extracted |
+| Bandwidth on the transistors at the model's code | 72 to 88 kHz | 80.6 kHz | typ | every leaf extracted |
+| Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.09 dB | slow_cold | every leaf extracted |
+| Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.77 dB | fast_cold | every leaf extracted |
+| Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 75.5 kHz | slow_hot | every leaf extracted |
+| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 82.8 kHz | fast_cold | every leaf extracted |
+| Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.09 dB | fast_cold | extracted core alone |
+| Trim array alone, largest step of leg resistance | ≤ 5% | 2.85% | fast_cold | extracted trim array alone |
+| Drivers alone, gap between phases at the switch gates | ≥ 0 ps (ours ≥ 100 ps) | 208 ps | fast_cold | extracted drivers and core |
+| Follower alone, gain at 4 MHz into 1 pF | ≥ −0.6 dB | −0.20 dB | slow_hot | extracted follower alone |
+| Switch-node capacitance Cp, with 50 fF of estimated wiring | ≤ 150 fF | 144.9 fF | slow_cold | every leaf extracted |
+| Spread of C between the four capacitors | ≤ 0.2% | 0.013% | fast_cold | extracted core alone |
 | Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold | extracted core alone |
-| Break-before-make gap at the switch gates | ≥ 100 ps | 196 ps | fast_cold | extracted core, PREDRV schematic |
-| Break-before-make gap, 5 mismatch samples | ≥ 100 ps | 191 ps | fast_cold | extracted core, PREDRV schematic |
+| Bypass switch resistance of the trim array | ≤ 123 Ω | 98.8 Ω | slow_cold | extracted trim array alone |
+| Break-before-make gap at the switch gates, 5 mismatch samples | ≥ 100 ps | 203 ps | fast_cold | extracted drivers and core |
 | Phase generator bench: failed checks, checked cycles | 0, ≥ 1000 | 0, 1672 | Icarus | RTL with the model |
 | Unknown outputs after reset | 0 | 0 | Icarus | RTL |
 | Router violations, setup and hold slack at slow and fast (20 MHz, 5% derate) | 0, ≥ 0 ns | 0; setup 39.8 ns, hold 0.197 ns | fast for hold | routed sg13g2_stdcell |
 | Routed phase skew, fall of one phase after the next one rises | ≤ 47.7 ps | 4.3 ps | slow | routed sg13g2_stdcell |
 
-Each capacitor is 60 pF, sixteen cap_cmim units of 50 um in an 8 x 8 common-centroid array (doc/punctra_core_layout.png). The core holds 160,000 um² of MIM, 92% of the kit's recommended total of 174,800 um² for a whole chip, and its area is 202,470 um². The production trim on the model chooses codes 4, 13 and 25 at slow, typical and fast. The model's band is about 1.3% wider than the transistors' at every corner, so the mean of the two side ratios misses our own 0.05 dB row and the model's typical code is one above the transistors' nearest (design notes, Model against transistors). The datasheet is doc/datasheet.md.
+The leaves add up to 209,220 um², of which 202,470 um² is the core with its 160,000 um² of MIM, 92% of the kit's recommended total of 174,800 um² for a whole chip. The pictures of every leaf are in doc/ (`make layout-png`). The production trim on the model chooses codes 3, 12 and 24 at slow, typical and fast, and code 12 is also the transistors' nearest at typical. The model's band now lies within 0.1% to 0.5% of the transistors' (model_agree), after the plates were measured in antiphase and the substitutions of doc/records.md showed what remains. The datasheet is doc/datasheet.md.
 
-Runs outside CI are recorded in doc/records.md, among them the production trim on the transistors at typical (`make trim-transistors`), the power-up run at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`) and the datasheet's curves (`make plots`).
+Runs outside CI are recorded in doc/records.md, among them the production trim on the transistors at typical (`make trim-transistors`), the power-up run at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`), the image against the model's own circuit with ideal switches (`make image-ideal`) and on the transistors (`make image-transistors`), the substitutions in the model's gap (`make substitutions`) and the datasheet's curves (`make plots`).
 
 ## Getting started
 
@@ -66,7 +69,7 @@ On a machine with the tools below, this runs the whole filter at typical and pri
 
     make all && signoff sim signoff/punctra.toml filter_tone --corner typ --samples 0
 
-This runs the Tcl tests of the measurement code and then `signoff run`, whole, on signoff/punctra.toml (the whole filter) and then on signoff/punctra_core.toml (the drawn core alone):
+This runs the Tcl tests of the measurement code and then `signoff run`, whole, on signoff/punctra.toml (the whole filter) and then on the configuration of each drawn leaf (`make configs` lists them):
 
     make test
 

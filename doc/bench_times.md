@@ -25,4 +25,4 @@ CPU seconds of one run of each bench on this machine, one thread for each ngspic
 | image_transistors | block runs, one whole-filter run of 80 us at f0 + 20 kHz and the model (outside CI) | 483 to 519 |
 | substitutions | block runs, four transistor runs of three tones (33 us) at once and the model (outside CI) | 690 |
 
-A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults, and the configurations of the core and of the four other leaves. That `.ci/run` took 984 s of wall time on 8 cores, build and Tcl tests included, against 1985 s before the leaves were drawn, because the merged extraction of the core halved the whole-filter runs (filter_tone at typ 145 s against 256 s). The image_ideal times are from `make image-ideal` on the drawn core extracted finger by finger, image_transistors from `make image-transistors` with every leaf drawn, and substitutions from `make substitutions` with the core and the trim array drawn. `.ci/run` prints the wall time of every CI run.
+A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults, and the configurations of the core and of the four other leaves. That `.ci/run` took 984 s of wall time on 8 cores, build and Tcl tests included, against 1985 s before the leaves were drawn, because the merged extraction of the core halved the whole-filter runs (filter_tone 140 to 161 s against 256 to 293 s). The image_ideal times are from `make image-ideal` on the drawn core extracted finger by finger, image_transistors from `make image-transistors` with every leaf drawn, and substitutions from `make substitutions` with the core and the trim array drawn. `.ci/run` prints the wall time of every CI run.

@@ -38,40 +38,40 @@ The trim code must be held static. Code 0 bypasses every unit segment (the lowes
 
 ## Electrical characteristics
 
-At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from `signoff run signoff/punctra.toml` on 2026-12-23, except the noise (the noise bench, same day). Transistor figures hold the extracted core with the other blocks as schematics, and model figures take their parameters from block runs on the same netlists.
+At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from the `signoff run` of every configuration in the clean-clone CI run of commit 4dd1eb9 on 2026-12-23, except the noise (the noise bench, same day). Transistor figures hold every leaf as its extraction, with the wiring between the leaves estimated, and model figures take their parameters from block runs on the same netlists.
 
 | Parameter | Condition | Limit | Least | Typical | Worst | From |
 |---|---|---|---|---|---|---|
-| Gain at f0, inp − inn to outp − outn | | ≥ −3.5 dB | −2.61 dB | −2.55 dB | −2.61 dB (fast_cold) | transistors |
-| Gain at f0 | 5 mismatch samples, slow_cold | ≥ −3.5 dB | −2.49 dB | | −2.49 dB | transistors |
-| Rejection at f0 − 1 MHz | | ≥ 24 dB | 29.1 dB | 29.2 dB | 29.1 dB (fast_cold) | transistors |
-| Rejection at f0 + 1 MHz | | ≥ 24 dB | 27.1 dB | 27.2 dB | 27.1 dB (fast_cold) | transistors |
-| −3 dB bandwidth after trim | code held, −40 to 105 C, 1.08 to 1.32 V | 72 to 88 kHz | 77.4 kHz | 80.0 kHz | 77.4 kHz (ss, 105 C, 1.08 V) | model |
-| Bandwidth at code 0 | 27 C, 1.2 V | ≥ 80 kHz | 85.9 kHz | 103.3 kHz | 85.9 kHz (ss) | model |
-| Bandwidth at code 31 | 27 C, 1.2 V | ≤ 80 kHz | 51.4 kHz | 61.4 kHz | 74.7 kHz (ff) | model |
-| Largest bandwidth step between codes | 27 C, 1.2 V | ≤ 5% | 2.31% | 2.37% | 2.65% (ff) | model |
-| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 58.7 dB | | 58.7 dB | model |
-| Bandwidth on transistors at the trimmed code | typ | 72 to 88 kHz | | 79.1 kHz | | transistors |
-| Deviation from G0/(1 + j2π(f − f0)RC) within ±80 kHz | typ | ≤ 0.5 dB | | 0.16 dB | | transistors |
-| Supply current, clock running | typ | ≤ 0.35 mA | | 0.076 mA | | transistors |
-| vcm against VDD/4 | 1 pF load | ±15 mV | 0.48 mV | 2.41 mV | 5.98 mV (slow_cold) | CMBUF schematic |
-| Phase margin of the vcm buffer | | ≥ 60° | 78.5° | 80.2° | 78.5° (slow_cold) | CMBUF schematic |
-| Switch-node capacitance Cp | every switch open | ≤ 150 fF | 138.5 fF | 138.9 fF | 139.8 fF (slow_cold) | extracted core |
-| Break-before-make gap at the switch gates | | ≥ 100 ps | 195.9 ps | 322.5 ps | 195.9 ps (fast_cold) | extracted core |
-| Output noise density at f0, one phase held | outp − outn | | 14.1 nV/√Hz | 17.3 nV/√Hz | 21.1 nV/√Hz (slow_hot) | .noise estimate |
+| Gain at f0, inp − inn to outp − outn | | ≥ −3.5 dB | −2.63 dB | −2.56 dB | −2.63 dB (fast_cold) | transistors |
+| Gain at f0 | 5 mismatch samples, slow_cold | ≥ −3.5 dB | −2.48 dB | | −2.48 dB | transistors |
+| Rejection at f0 − 1 MHz | | ≥ 24 dB | 28.9 dB | 29.0 dB | 28.9 dB (slow_cold) | transistors |
+| Rejection at f0 + 1 MHz | | ≥ 24 dB | 26.9 dB | 27.0 dB | 26.9 dB (fast_cold) | transistors |
+| −3 dB bandwidth after trim | code held, −40 to 105 C, 1.08 to 1.32 V | 72 to 88 kHz | 78.6 kHz | 80.6 kHz | 78.6 kHz (ss, 105 C, 1.08 V) | model |
+| Bandwidth at code 0 | 27 C, 1.2 V | ≥ 80 kHz | 85.3 kHz | 102.5 kHz | 85.3 kHz (ss) | model |
+| Bandwidth at code 31 | 27 C, 1.2 V | ≤ 80 kHz | 51.0 kHz | 60.8 kHz | 74.0 kHz (ff) | model |
+| Largest bandwidth step between codes | 27 C, 1.2 V | ≤ 5% | 2.32% | 2.37% | 2.65% (ff) | model |
+| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 59.8 dB | | 59.8 dB | model |
+| Bandwidth on transistors at the trimmed code | typ | 72 to 88 kHz | | 80.6 kHz | | transistors |
+| Deviation from G0/(1 + j2π(f − f0)RC) within ±80 kHz | typ | ≤ 0.5 dB | | 0.18 dB | | transistors |
+| Supply current, clock running | typ | ≤ 0.35 mA | | 0.078 mA | | transistors, phase generator on standard cells |
+| vcm against VDD/4 | 1 pF load | ±15 mV | 0.48 mV | 2.41 mV | 5.98 mV (slow_cold) | transistors |
+| Phase margin of the vcm buffer | 1 pF, and the coil with the trimmed legs | ≥ 60° | 74.8° | 76.3° | 74.8° (fast_cold) | transistors |
+| Switch-node capacitance Cp | every switch open | ≤ 150 fF | 144.1 fF | 144.1 fF | 144.9 fF (slow_cold) | transistors |
+| Break-before-make gap at the switch gates | | ≥ 100 ps | 208.2 ps | 341.0 ps | 208.2 ps (fast_cold) | transistors |
+| In-band noise density at outp − outn | | | 28.6 nV/√Hz | 34.1 nV/√Hz | 40.1 nV/√Hz (slow_hot) | estimate, see Noise |
 
-With the code held from 27 C and 1.2 V the band stays between 77.4 and 81.0 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 4, 13 and 25 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 38.1 dB, so the gap must never close (see the clock under Connecting the macro).
+With the code held from 27 C and 1.2 V the band stays between 78.6 and 81.4 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 3, 12 and 24 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 41.9 dB, so the gap must never close (see the clock under Connecting the macro).
 
 ### Bandwidth against f0
 
-The trim holds the band at 4 MHz. Away from it the charge sharing changes with f0, and the band follows the table below with the code trimmed at 4 MHz (tuning bench, transistors, extracted core, same run). The gain at f0 stays between −2.07 and −2.73 dB over the range.
+The trim holds the band at 4 MHz. Away from it the charge sharing changes with f0, and the band follows the table below with the code trimmed at 4 MHz (tuning bench, transistors, every leaf extracted, the same CI run as the design notes' table of the tuning range). The gain at f0 stays between −2.08 and −2.77 dB over the range.
 
 | Corner | Code | Band at f0 = 1 MHz | Band at f0 = 5 MHz | Gain at 1 MHz | Gain at 5 MHz |
 |---|---|---|---|---|---|
-| typ | 13 | 75.7 kHz | 80.1 kHz | −2.07 dB | −2.67 dB |
-| slow_cold | 4 | 75.2 kHz | 78.8 kHz | −2.09 dB | −2.57 dB |
-| slow_hot | 4 | 73.7 kHz | 77.3 kHz | −2.08 dB | −2.61 dB |
-| fast_cold | 25 | 76.4 kHz | 81.3 kHz | −2.08 dB | −2.73 dB |
+| typ | 12 | 77.1 kHz | 81.6 kHz | −2.08 dB | −2.68 dB |
+| slow_cold | 3 | 77.1 kHz | 80.7 kHz | −2.09 dB | −2.56 dB |
+| slow_hot | 3 | 75.5 kHz | 79.1 kHz | −2.08 dB | −2.59 dB |
+| fast_cold | 24 | 77.6 kHz | 82.8 kHz | −2.09 dB | −2.77 dB |
 
 ## Curves
 
@@ -98,7 +98,7 @@ The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 a
 3. Binary-search the code: the ratio falls as the code rises. Keep the largest code whose ratio is at or above the target and the smallest code below it.
 4. Of those two codes, keep the one whose ratio is nearer the target, the lower code on a tie, and write it to the part.
 
-The target is −3.2159 dB, the ratio of a response exactly 80 kHz wide on the model at typical (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistor filter at typical the procedure chooses code 12 and gives 80.35 kHz, one code below the model's choice (make trim-transistors, doc/records.md).
+The target is −3.2086 dB, the ratio of a response exactly 80 kHz wide on the model at typical with every leaf drawn (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistors at typical the model's code 12 is the nearest of it and its two neighbours, with a band of 80.6 kHz (trim_check in the same CI run). The full search on the transistors (make trim-transistors, doc/records.md) was last run on the drawn core alone, with the earlier target, and chose code 12 too.
 
 ## Noise
 

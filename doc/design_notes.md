@@ -29,14 +29,14 @@ The first table is from `signoff sim signoff/punctra.toml tuning --corner typ,sl
 | slow_hot | 5 | −2.00 dB | 75.92 kHz (76.37) | −2.25 dB | 77.50 kHz (78.83) |
 | fast_cold | 27 | −2.00 dB | 77.52 kHz (77.70) | −2.33 dB | 80.24 kHz (80.69) |
 
-The second is the drawn core with C = 60 pF (see the next section), from `signoff sim signoff/punctra.toml tuning response --corner typ` and `signoff sim signoff/punctra.toml tuning --corner slow_cold,slow_hot,fast_cold`, both `--samples 0` on 2026-12-23.
+The second is the design with every leaf drawn and C = 60 pF (see Drawn core and Drawn leaves), from the tuning bench in the clean-clone CI run of commit 4dd1eb9 on 2026-12-23, the same run as the datasheet's table. The closed form there takes Cp with the trim legs.
 
 | Corner | Code | Gain at 1 MHz | Bandwidth at 1 MHz (closed form) | Gain at 5 MHz | Bandwidth at 5 MHz (closed form) |
 |---|---|---|---|---|---|
-| typ | 14 | −2.08 dB | 74.37 kHz (75.36) | −2.69 dB | 78.79 kHz (81.16) |
-| slow_cold | 4 | −2.09 dB | 75.20 kHz (76.33) | −2.57 dB | 78.78 kHz (81.65) |
-| slow_hot | 4 | −2.08 dB | 73.68 kHz (74.76) | −2.61 dB | 77.29 kHz (80.08) |
-| fast_cold | 26 | −2.08 dB | 75.30 kHz (76.05) | −2.75 dB | 80.24 kHz (82.47) |
+| typ | 12 | −2.08 dB | 77.10 kHz (77.55) | −2.68 dB | 81.63 kHz (83.52) |
+| slow_cold | 3 | −2.09 dB | 77.12 kHz (77.81) | −2.56 dB | 80.70 kHz (83.28) |
+| slow_hot | 3 | −2.08 dB | 75.52 kHz (76.17) | −2.59 dB | 79.12 kHz (81.64) |
+| fast_cold | 24 | −2.09 dB | 77.64 kHz (77.60) | −2.77 dB | 82.82 kHz (84.23) |
 
 Every row holds at both ends of the range. Three things move with f0.
 
@@ -46,7 +46,7 @@ Every row holds at both ends of the range. Three things move with f0.
 
 **At 1 MHz the centre sits above f0.** The centre found from the ratios is 1.12 to 1.22 kHz above f0 at every corner, where the closed form with Cp puts it 0.31 to 0.37 kHz below. The side ratios then differ by 0.25 to 0.28 dB. The closed form is a narrowband approximation, and Δ/f0 is four times larger at 1 MHz than at 4 MHz. The width read from the two ratios is still only 0.2% to 0.6% below the closed form there, because the inversion allows for a centre off f0.
 
-No row misses, so the drivers stay as they are. The paragraphs above use the first-cut run. With the drawn core and C = 60 pF the leg resistance is 1.74 times larger, so 2·R·Cp is 19 ns at typical (R = 71 kΩ, Cp = 139 fF) and sharing moves the band by about 2% per MHz of f0. The narrowest band is then 73.7 kHz at 1 MHz and slow_hot, 1.7 kHz inside the 72 kHz of the row and 7.9% below 80 kHz. The widest share is 0.108 at 5 MHz and fast_cold, where the gain is −2.75 dB. Should the range ever need more margin at 1 MHz, the lever is Cp rather than the gap, because a smaller gap wins back at most 1.7% at 5 MHz and must stay above 100 ps at fast_cold and above the routed skew of the phase generator.
+No row misses, so the drivers stay as they are. The paragraphs above use the first-cut run. With the drawn core and C = 60 pF the leg resistance is 1.74 times larger, so 2·R·Cp is 19 ns at typical (R = 71 kΩ, Cp = 139 fF) and sharing moves the band by about 2% per MHz of f0. With every leaf drawn the narrowest band is 75.5 kHz at 1 MHz and slow_hot, 3.5 kHz inside the 72 kHz of the row and 5.6% below 80 kHz. The widest share is 0.109 at 5 MHz and fast_cold, where the gain is −2.77 dB. Should the range ever need more margin at 1 MHz, the lever is Cp rather than the gap, because a smaller gap wins back at most 1.7% at 5 MHz and must stay above 100 ps at fast_cold and above the routed skew of the phase generator.
 
 ## Drawn core
 
@@ -112,13 +112,13 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 model/punctra_model.sv steps the four capacitors and the two switch nodes from one switch event to the next. Between events every node relaxes exactly towards its steady response to the input tones, one exponential for each RC. A closing switch first shares charge between its capacitor and the node's Cp, and two switches on one node (an overlap) exchange charge through both switch resistances. The parameters come from block runs at the same corner and sample: Rleg at every code from rtrim, each switch's resistance, each capacitor and Cp from switch_rsw, and the turn-on and turn-off time of each phase from phase_edges, plus the routed skew of the phase generator's outputs (model/routed_delays.params). An ngspice run of the same circuit with ideal switches and the model's parameters at typ gives the same upper ratio, mean ratio and gain at f0 within 0.002 dB (a scratch deck, 2026-12-23), so the model solves its own circuit.
 
-**Model against transistors.** Before the leaves were drawn the model's band was 1.16% to 1.32% wider than the transistors' at every corner, and the mean of the two side ratios missed our 0.05 dB row (0.049 to 0.059 dB). Two attempts on Cp are in doc/records.md. The third found two causes, each on the transistors at typ. First, switch_rsw drove a and b of one phase in phase, so the coupling of about 0.2 pF between opposite plates dropped out of C. It now drives b in antiphase, as the filter does, and C reads 61.38 pF against 60.96 pF at typ (+0.69%), with Cp unchanged. On its own that took the model's excess from 1.28% to 0.51% at typ and the mean ratio error to 0.021 dB (model_agree at typ and slow_hot, 2026-12-23). Second, `make substitutions` replaced one part at a time (doc/records.md). The followers narrow the transistors' band by 0.09% and the real gate edges by 0.42%, while the capacitance along the drawn rppd legs widens it by 1.3%. The model takes Cp without the legs, so with the drawn trim array it now reads 0.2% to 0.7% narrower than the transistors. With every leaf drawn the mean ratio agrees within 0.032 dB, the upper ratio within 0.025 dB and the gain at f0 within 0.058 dB (`signoff run signoff/punctra.toml`, 2026-12-23), so the model is not given the legs' capacitance, the followers or the gate edges. Each of the three would be one more term in its equations: a share of the leg capacitance in Cp, the follower as a lag on a and b, and a switch resistance that falls along each edge.
+**Model against transistors.** Before the leaves were drawn the model's band was 1.16% to 1.32% wider than the transistors' at every corner, and the mean of the two side ratios missed our 0.05 dB row (0.049 to 0.059 dB). Two attempts on Cp are in doc/records.md. The third found two causes, each on the transistors at typ. First, switch_rsw drove a and b of one phase in phase, so the coupling of about 0.2 pF between opposite plates dropped out of C. It now drives b in antiphase, as the filter does, and C reads 61.38 pF against 60.96 pF at typ (+0.69%), with Cp unchanged. On its own that took the model's excess from 1.28% to 0.51% at typ and the mean ratio error to 0.021 dB (model_agree at typ and slow_hot, 2026-12-23). Second, `make substitutions` replaced one part at a time (doc/records.md). The followers narrow the transistors' band by 0.09% and the real gate edges by 0.42%, while the capacitance along the drawn rppd legs widens it by 1.3%. The model takes Cp without the legs, and these parts nearly cancel. With every leaf drawn the model's band is 0.14% to 0.46% wider than the transistors' at typ, slow_cold and slow_hot and 0.37% narrower at fast_cold, the mean ratio agrees within 0.020 dB, the upper ratio within 0.029 dB and the gain at f0 within 0.029 dB (model_agree in the clean-clone CI run of commit 4dd1eb9, 2026-12-23), so the model is not given the legs' capacitance, the followers or the gate edges. Each of the three would be one more term in its equations: a share of the leg capacitance in Cp, the follower as a lag on a and b, and a switch resistance that falls along each edge.
 
 **Followers at the switch nodes.** A PMOS follower driving 1 pF has a negative input conductance that grows with the square of frequency, −9.7 nS at 1 MHz, −2.3 uS at 16.75 MHz and −6.4 uS at 32.5 MHz, and an input capacitance that rises from 8.7 fF at 1 MHz to 33 fF at 32.5 MHz (AC run of the outbuf bench at typ, 2026-12-23). The design review's periodic calculation with a linear follower of that conductance puts its shift of the band at −0.35%, and the substitution run measured −0.09% (both followers replaced by their 9.4 fF at 4 MHz). An earlier scratch run read 90.0 kHz with ideal legs and no followers against 78.6 kHz with both, and the note then put 14% on the followers. That run changed two parts at once. One part at a time, the legs account for 1.3% and the followers for 0.09%, so the 14% does not stand. The substitution bench did not repeat that scratch run's combination.
 
 **Overlap in the model.** The model took Cp as settled at once after every switch event. With two switches on one node, Cp settles through both in Cp/(1/Rleg + 1/Rsw0 + 1/Rsw1), about 9 ps at typ, as long as a short overlap itself, so the model let the two capacitors exchange charge for the whole overlap and overstated the image of a 10 ps overlap by 4 dB (38.7 against 42.8 dB on one sample at slow_cold, `make image-ideal`). Each node now keeps its own deviation from the settled voltage while two switches are on. It decays with that time constant and pours its charge into both capacitors in the ratio of their switch conductances, and a node left with one capacitor shares its charge with it at once. The model then reads 42.87 against 42.81 dB on the ideal-switch circuit. Without overlap the model and the ideal-switch circuit agree within 0.14 dB on six samples, so the image row and its figure (58.9 dB worst) did not change.
 
-**Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). The target is −3.2159 dB (`make trim-target`, 2026-12-23). Because the model's band is 1.3% wider than the transistors', the model puts the typical code at 13 while code 12 has the transistor ratio nearest the target (trim_check). Both codes give a band inside the specification's ±10%.
+**Trim target.** `make trim-target` finds the leg resistance that gives exactly 80 kHz on the model at typ, by a secant on a common scale of both legs, and takes the ratio of f0 + 40 kHz to f0 there. Each −3 dB point of the model is found within 10 Hz, so a width within 1 Hz could not be reached and the secant stops within 25 Hz (about 0.001 dB of ratio). With every leaf drawn the target is −3.2086 dB (`make trim-target`, 2026-12-23, against −3.2159 dB on the drawn core alone), and the model's typical code 12 is also the one whose transistor ratio is nearest the target (trim_check, 0.010 dB from it, against 0.063 dB for code 13, clean-clone CI run of commit 4dd1eb9).
 
 **Swallowed gate pulses.** A testbench that masked ph for one instant left a switch closed for good. A pulse shorter than the difference between the turn-on and turn-off delays scheduled its turn-off before its turn-on. The turn-off now waits for the turn-on.
 
