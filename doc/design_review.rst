@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - The ratio of f0 + 40 kHz to f0 hardly moves with Cp, so a model with no charge sharing would pass model_agreement while its band is 3% narrow, and bandwidth_trimmed trims and measures the same model.
      - serious
      - model_agree also reads f0 − 40 kHz in the same window and prints the agreement of the mean of both side ratios and of the gain at f0, each a row of ours (0.05 dB and 0.1 dB).
-     - Rows model_mean_ratio and model_gain at every corner. The gain agrees within 0.028 dB. The mean ratio misses at three corners, 0.049 to 0.059 dB, because the model's band is 1.2% to 1.3% wider than the transistors' (``signoff run``, 2026-12-23). It stays open in ``signoff/pending`` with two recorded attempts.
+     - Rows model_mean_ratio and model_gain at every corner. Before the leaves were drawn the mean ratio missed at three corners (0.049 to 0.059 dB) with the model's band 1.2% to 1.3% wide, and two attempts are recorded. After DR-12, with every leaf drawn, the mean ratio agrees within 0.020 dB and the gain within 0.029 dB (clean-clone CI run of commit 4dd1eb9, 2026-12-23).
    * - DR-10
      - Once the core is drawn its schematic loses the 50 fF of estimated wiring on a and b, and the wiring from the core to RTRIM and the followers is in no netlist. Each 10 fF lost makes the benches narrow against silicon.
      - serious
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - The trim on transistors at typical is a make target of about sixteen serial runs, so a model target 0.05 dB off would go unseen in CI.
      - minor
      - trim_check runs the model's code and both neighbours on the transistors at typical in parallel, three tones each, and prints whether the model's code is the nearest and the transistors' band at it.
-     - Rows trim_check_nearest and trim_check_bandwidth. The band at the model's code 13 is 79.1 kHz. Code 12 is nearer the target on the transistors (0.012 dB against 0.062 dB), so trim_check_nearest misses and stays open with DR-9 (``signoff run``, 2026-12-23).
+     - Rows trim_check_nearest and trim_check_bandwidth. On the drawn core alone the model chose code 13 where code 12 was nearer on the transistors. With every leaf drawn the model's code 12 is the transistors' nearest (0.010 dB from the target against 0.063 dB for code 13) with a band of 80.6 kHz (clean-clone CI run of commit 4dd1eb9, 2026-12-23).
    * - DR-12
      - switch_rsw drove a and b of one phase in phase, so the coupling of about 0.2 pF between opposite plates dropped out of the model's C, while in the filter the opposite plate swings in antiphase. The model's C was 0.66% small, about half of its 1.3% gap to the transistors.
      - serious
      - switch_rsw drives b in antiphase for C and for Cp. The rest of the gap was looked for one substitution at a time on the transistors (followers, legs, final drivers).
-     - C reads 61.38 pF against 60.96 pF in phase at typ (switch_rsw). ``make substitutions`` at typ: the followers narrow the band by 0.09%, the gate edges by 0.42%, and the drawn legs' capacitance widens it by 1.3% (doc/records.md). Rows model_mean_ratio (0.032 dB worst) and trim_check_nearest (met, code 12) with every leaf drawn (``signoff run signoff/punctra.toml``, 2026-12-23).
+     - C reads 61.38 pF against 60.96 pF in phase at typ (switch_rsw). ``make substitutions`` at typ: the followers narrow the band by 0.09%, the gate edges by 0.42%, and the drawn legs' capacitance widens it by 1.3% (doc/records.md). Rows model_mean_ratio (0.020 dB worst) and trim_check_nearest (met, code 12) with every leaf drawn (clean-clone CI run of commit 4dd1eb9, 2026-12-23).
    * - DR-13
      - The frozen .noise run sees only the followers at f0, because the held capacitor shorts the leg's noise there, so the datasheet's 17.3 nV/√Hz was 6 dB optimistic for the running filter.
      - serious
@@ -96,17 +96,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - A cleared ring still clocks its four flip-flops at 20 MHz in standby, 1.4 to 2 uA from the kit's Liberty, over the 1 uA target, and the d_cosim benches draw nothing for the phase generator.
      - serious
      - Gate clk4 with en at the block's input with the kit's clock-gate cell, and measure standby with the phase generator as transistors.
-     - The idd bench now runs the phase generator on the kit's standard cells (0.078 mA at typ). The enable mode itself stands in ``signoff/pending`` (punctra_enable).
+     - The idd bench now runs the phase generator on the kit's standard cells (0.078 mA at typ, clean-clone CI run of commit 4dd1eb9). The enable mode itself stands in ``signoff/pending`` (punctra_enable).
    * - DR-16
      - Drawn leaves that keep every finger would add about 131 devices to every whole-filter run, near 49 minutes of CI on 8 cores.
      - serious
      - Every drawn leaf, the core too, is simulated on layout/extract_merged.tcl's extraction: one device per transistor with its width and junctions summed and all of Magic's capacitance, matched by signoff's LVS.
-     - doc/bench_times.md, and the wall time that ``.ci/run`` prints (README).
+     - doc/bench_times.md. The clean-clone CI run of commit 4dd1eb9 took 984 s of wall time with every leaf drawn, against 1985 s before (README).
    * - DR-17
      - Four smaller findings: 10 ps of overlap gives 38.1 dB of image rejection at 60 pF, Cp must also be measured with b in antiphase, cmbuf_loop loaded vcm with the first cut's legs (20 kΩ into 100 pF), and core_tone held its legs at 35.2 kΩ at every corner.
      - minor
      - The 100 ps gap row guards the overlap. switch_rsw drives b in antiphase (DR-12). cmbuf_loop loads vcm with rppd legs sized to 31.6 and 38.3 kΩ into sixteen 50 um cap_cmim units each, and core_tone takes the trimmed code's leg resistance of each corner (30.8 to 37.8 kΩ).
-     - Rows phase_gap and cmbuf_phase_margin (75.6° worst, the 1 pF load alone; 105° and more with the filter's legs), and core_gain_f0 of ``signoff/punctra_core.toml``.
+     - Rows phase_gap and cmbuf_phase_margin (74.8° worst, the 1 pF load alone; 105.4° and more with the coil and the trimmed legs), and core_gain_f0 of ``signoff/punctra_core.toml`` (−2.09 dB worst), all in the clean-clone CI run of commit 4dd1eb9.
    * - DR-18
      - The model read the image 3 to 7 dB pessimistic against an ideal-switch run of its own circuit.
      - serious
