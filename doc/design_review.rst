@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Once the core is drawn its schematic loses the 50 fF of estimated wiring on a and b, and the wiring from the core to RTRIM and the followers is in no netlist. Each 10 fF lost makes the benches narrow against silicon.
      - serious
      - spice/punctra_wires.spice carries the estimate between the drawn core and the other blocks (50 fF on a and b, 20 fF on each phd line). The top level, the phase_gap bench and the Cp fixture of switch_rsw include it.
-     - Row switch_node_cp (Cp at most 150 fF): 138.9 fF at typ on the extracted core (``signoff sim signoff/punctra.toml switch_rsw --corner typ``, 2026-12-23).
+     - Row switch_node_cp (Cp at most 150 fF): 138.9 fF at typ on the extracted core with the other leaves as schematics, and 144.9 fF worst (slow_cold) with every leaf drawn and extracted (clean-clone CI run of commit 4dd1eb9, 2026-12-23).
    * - DR-11
      - The trim on transistors at typical is a make target of about sixteen serial runs, so a model target 0.05 dB off would go unseen in CI.
      - minor
