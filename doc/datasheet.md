@@ -75,7 +75,7 @@ The trim holds the band at 4 MHz. Away from it the charge sharing changes with f
 
 ## Curves
 
-The curves are drawn by `make plots` at typ (model_trim at every corner for the last one), last run on 2026-12-23.
+The curves are drawn by `make plots` at typ (model_trim at every corner for the last one), last run on 2026-12-23 with every leaf drawn and extracted.
 
 ![Response near f0, model curve with the transistor points](punctra_response.png)
 
