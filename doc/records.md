@@ -74,6 +74,19 @@ The same crossings after the core was drawn and C became 60 pF, with the extract
 | ss, 105 C, 1.08 V, low R and C | 134.1 | 91.5 | 510 | 139.9 | 0.010 | 573 | 83.4 | 4.5 | −0.21 | 349 |
 | ff, −40 C, 1.32 V, high R and C | 56.1 | 38.2 | 518 | 138.4 | 0.008 | 196 | 77.0 | 0.5 | −0.14 | 560 |
 
+## Block benches at the crossings (make crossings, 2026-12-23, every leaf drawn)
+
+The same crossings with every leaf drawn and simulated on its merged extraction. tests/cases/crossings.toml holds no rows, and every figure below lies inside the limit of the row of signoff/punctra.toml that holds the same figure.
+
+| Crossing | Rsw (Ω) | Bypass (Ω) | Smallest trim step (Ω) | Cp (fF) | Spread of C (%) | Phase gap (ps) | CMBUF margin (deg) | VCM offset (mV) | OUTBUF gain (dB) | OUTBUF headroom (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff, 105 C, 1.08 V, low R and C | 94.3 | 64.1 | 463 | 144.6 | 0.013 | 328 | 78.6 | 0.7 | −0.18 | 451 |
+| ss, −40 C, 1.32 V, high R and C | 70.7 | 48.0 | 651 | 143.7 | 0.010 | 343 | 74.2 | 3.6 | −0.14 | 468 |
+| ss, 105 C, 1.08 V, low R and C | 134.0 | 91.5 | 510 | 144.9 | 0.013 | 604 | 79.3 | 4.5 | −0.20 | 354 |
+| ff, −40 C, 1.32 V, high R and C | 56.1 | 38.2 | 518 | 143.8 | 0.010 | 208 | 73.4 | 0.5 | −0.14 | 560 |
+
+The CMBUF margin is that of the 1 pF load alone, the smallest of its three loads; with the coil and the trimmed legs it is 105 degrees or more at every crossing.
+
 ## Power-up (make powerup, 2026-12-23, slow_cold, drawn core)
 
 The bench ramps VDD from 0 to 1.08 V in 10 us on the whole transistor filter, with the capacitors discharged (no `.ic`), and releases reset 2 ns after the ramp ends. The clock (16 MHz through 50 Ω), ibias (10 uA) and the coil tone at f0 (100 mVpp differential) run from time zero. The trim pins are strapped to the rails at code 4, which the run computes as filter_tone does (the production trim on the closed form at 27 C and 1.2 V). The run stops at 60 us.
