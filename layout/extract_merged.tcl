@@ -74,11 +74,7 @@ proc merged {lines} {
         set group [dict get $groups $key]
         set flipped [expr {$drain ne [dict get $group drain]}]
         dict set group w [expr {[dict get $group w] + [si [dict get $values w]]}]
-        foreach {side here there} {d ad as s as ad} {
-            set mine [expr {$flipped ? $there : $here}]
-            dict set group $mine [expr {[dict get $group $mine] + [si [dict get $values $here]]}]
-        }
-        foreach {here there} {pd ps ps pd} {
+        foreach {here there} {ad as as ad pd ps ps pd} {
             set mine [expr {$flipped ? $there : $here}]
             dict set group $mine [expr {[dict get $group $mine] + [si [dict get $values $here]]}]
         }
@@ -142,10 +138,11 @@ foreach line [split $text \n] {
         lappend body $line
     }
 }
+set body [merged $body]
+
 # Magic leaves the body of each rppd as a net of its own that only
 # capacitors reach, which ngspice cannot solve at DC. Each such net keeps its
 # capacitors and gets a DC path of 1 TOhm to vss.
-set body [merged $body]
 set reached [dict create]
 foreach port $ports { dict set reached $port 1 }
 foreach line $body {
@@ -155,7 +152,6 @@ foreach line $body {
         }
     }
 }
-set kept $body
 set floating [dict create]
 foreach line $body {
     if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s} $line -> one two]} {
@@ -166,10 +162,10 @@ foreach line $body {
 }
 set index 0
 foreach net [dict keys $floating] {
-    lappend kept "Rfloating[incr index] $net vss 1e12"
+    lappend body "Rfloating[incr index] $net vss 1e12"
 }
 append netlist "* [dict size $floating] rppd bodies tied to vss through 1 TOhm\n"
-append netlist "[join $kept \n]\n.ends\n"
+append netlist "[join $body \n]\n.ends\n"
 if {!$found} { fail "raw.spice has no subcircuit ${cell}_flat" }
 
 set channel [open [file join $out $cell.spice] w]

@@ -3,8 +3,9 @@
 // Real-number model of the differential 4-path switched-RC filter. The eight
 // switches follow ph[3:0], each phase with its own turn-on and turn-off delay,
 // and between switch events every node relaxes exactly towards its steady
-// response to the input tones, one exponential per interval. A closing switch
-// first shares charge between its capacitor and the switch node's Cp.
+// response to the input tones, one exponential per interval. A node left
+// with one capacitor shares its Cp charge with it at once, and a node with two
+// (an overlap) settles through both switches with its own time constant.
 module punctra_model (
     input logic [3:0] ph
 );

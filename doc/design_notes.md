@@ -106,7 +106,7 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Circuit faults on drawn blocks.** The planted faults of the buffer and the trim array changed only the schematic. Once both blocks were drawn, the patched schematic no longer matched the extraction, so signoff refused the netlist and the row gave no value, which is no catch. Each patch now makes the same slip in the schematic and in the layout script, and its build is `make all`: the buffer's pair drains swapped (cm_offset reads 810 to 990 mV) and the trim array's fixed segments 16 um long (trim_covers_narrow reads 82.5 kHz at fast_cold). The shorter segments also break the kit's rule Rppd.c at their heads, which this fault does not rely on.
 
-**Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s).
+**Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ, `signoff sim` of a trial configuration with the core's extracted key, 2026-12-23), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s, the same trial and the configuration of the day).
 
 ## Model
 
@@ -134,7 +134,7 @@ model/punctra_model.sv steps the four capacitors and the two switch nodes from o
 
 **Build of the trim fault.** The planted fault of the trim array first rebuilt only the netlists, but model_trim also needs the model, the RTL and the core layout in the copy. Its build is `make all`.
 
-**Noise of the loop resistance.** The noise bench first took the leg resistance from a DC fixture at 10 mV and read 32.4 kΩ at code 14, where rtrim reads 35.2 kΩ. The deck needs `rshunt` for the plates behind open switches, and at DC every node of the leg leaks about 0.3 nA through it, about 30 nA in all against the leg's 280 nA. The leg and the switch are now read small-signal (1 kHz and 1 MHz), where the shunts weigh under 0.1%.
+**Noise of the loop resistance.** The noise bench first took the leg resistance from a DC fixture at 10 mV and read 32.4 kΩ at code 14, where rtrim reads 35.2 kΩ (both `signoff sim` at typ, 2026-12-23). The deck needs `rshunt` for the plates behind open switches, and at DC every node of the leg leaks about 0.3 nA through it, about 30 nA in all against the leg's 280 nA. The leg and the switch are now read small-signal (1 kHz and 1 MHz), where the shunts weigh under 0.1%.
 
 ## Phase generator
 
