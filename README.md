@@ -17,7 +17,7 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
 
 ## Results
 
-From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-23 (commit 4dd1eb9, 218 passed, 0 failed, 984 s of wall time), worst over the corners typ, slow_cold, slow_hot and fast_cold. Every analog leaf is drawn: the core (switches, final drivers and the four capacitors), the trim array, the phase drivers, the common-mode buffer and the followers. Every transistor bench simulates the leaves on their extractions, each transistor one device of its summed width with all of Magic's capacitance (`make extract`), and the wiring between the leaves is still an estimate in spice/punctra_wires.spice. The real-number model takes its parameters from block runs on the same netlists at the same corner and sample. All six configurations end SIGNOFF PASS: the whole filter (signoff/punctra.toml) and each leaf alone (DRC with the kit's deck, LVS, extraction and its own row). The open items of signoff/pending are the assembled macro and the enable mode, which are not built yet.
+From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-23 (commit 4dd1eb9, 218 passed, 0 failed, 984 s of wall time; the last clean-clone run, on commit 6d87fc2 after a tidy-up of the extraction script, printed the same table in 1034 s), worst over the corners typ, slow_cold, slow_hot and fast_cold. Every analog leaf is drawn: the core (switches, final drivers and the four capacitors), the trim array, the phase drivers, the common-mode buffer and the followers. Every transistor bench simulates the leaves on their extractions, each transistor one device of its summed width with all of Magic's capacitance (`make extract`), and the wiring between the leaves is still an estimate in spice/punctra_wires.spice. The real-number model takes its parameters from block runs on the same netlists at the same corner and sample. All six configurations end SIGNOFF PASS: the whole filter (signoff/punctra.toml) and each leaf alone (DRC with the kit's deck, LVS, extraction and its own row). The open items of signoff/pending are the assembled macro and the enable mode, which are not built yet.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
