@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - The production trim never ran on transistors, so an error in its target would pass bandwidth_trimmed, which trims and measures the same model.
      - serious
      - ``make trim-transistors`` runs the same Tcl trim on the transistor filter at typical, then fits its response at the chosen code. trim_check (DR-11) runs in CI.
-     - Recorded in ``doc/records.md``. On the drawn core with the model's target the transistors choose code 12, one below the model's 13, and measure 80.35 kHz (``make trim-transistors``, 2026-12-23).
+     - Recorded in ``doc/records.md``. On the drawn core with the model's target the transistors choose code 12, one below the model's 13, and measure 80.35 kHz (``make trim-transistors``, 2026-12-23). On the macro's extraction with every block in transistors and the target from the extracted wiring they choose the model's code 11 and measure 80.31 kHz (``make trim-transistors``, 2026-12-24).
    * - DR-8
      - Four capacitor units of 129 um are 16,650 um² each, and rule MIM.g of the kit's deck allows at most 5625 um² in one MIM device, so every unit of the drawn core would fail DRC.
      - serious

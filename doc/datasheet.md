@@ -111,7 +111,7 @@ The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 a
 3. Binary-search the code: the ratio falls as the code rises. Keep the largest code whose ratio is at or above the target and the smallest code below it.
 4. Of those two codes, keep the one whose ratio is nearer the target, the lower code on a tie, and write it to the part.
 
-The target is −3.1161 dB, the ratio of a response exactly 80 kHz wide on the model at typical with every leaf drawn and the wiring from the macro's extraction (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistors at typical the model's code 11 is the nearest of it and its two neighbours, with a band of 80.2 kHz (trim_check in the same CI run). TRIMTRANSISTORS
+The target is −3.1161 dB, the ratio of a response exactly 80 kHz wide on the model at typical with every leaf drawn and the wiring from the macro's extraction (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistors at typical the model's code 11 is the nearest of it and its two neighbours, with a band of 80.2 kHz (trim_check in the same CI run). The whole search on the macro's extraction with every block in transistors, the phase generator included, also keeps code 11 at typical: its ratio is −3.1078 dB, 0.008 dB above the target, and the band is 80.31 kHz from the two ratios and 80.36 kHz from a fit of six tones (`make trim-transistors`, 2026-12-24, doc/records.md).
 
 ## Noise
 

@@ -120,7 +120,7 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Repeated times in the macro's power-up.** The first `make powerup` on the macro's extraction stopped after its 60 us run with "time is not strictly increasing". Late in the run ngspice took steps so short that 8 digits printed two equal times, which the reader refuses. The power-up deck now writes 12 digits, as the tone decks do.
 
-**The production trim on the macro ran out of time.** The first `make trim-transistors` on the macro's extraction stopped at its bench's 90 minutes, in the last of its seven runs of 33 to 58 us, each about 17 minutes on the macro beside the clean-clone CI run. Its search had tried codes 15, 7, 11, 13 and 12 and read −3.4310, −2.7728, −3.1077, −3.2735 and −3.1974 dB against the target of −3.1161 dB, so it would have kept code 11, the model's (read again from the run's own files with the bench's reader). The bench now allows 240 minutes and runs its two response runs at once.
+**The production trim on the macro ran out of time.** The first `make trim-transistors` on the macro's extraction stopped at its bench's 90 minutes, in the last of its seven runs of 33 to 58 us, each about 17 minutes on the macro beside the clean-clone CI run. Its search had tried codes 15, 7, 11, 13 and 12 and read −3.4310, −2.7728, −3.1077, −3.2735 and −3.1974 dB against the target of −3.1161 dB, so it would have kept code 11, the model's (read again from the run's own files with the bench's reader). The bench now allows 240 minutes and runs its two response runs at once, and its rerun on an idle machine finished in 98 minutes with code 11 (doc/records.md).
 
 **Standard-cell fill in the macro's runs.** Every fill cell of the phase generator's block holds a piece of poly and of active area that nothing connects. The merged extraction tied each of these 2,354 nets to vss through 1 TΩ, as it does an rppd body, and a 0.5 us run of the macro then took 105 s of CPU against 16.5 s with those nets left out (scratch ngspice runs on the macro's extraction at typ, 2026-12-23). For the macro, layout/extract_merged.tcl now takes each such net out exactly, leaving C_i·C_j/ΣC between each pair of its neighbours, fewest links first, and the same run takes 23.5 s, or 13.9 s with KLU, which the macro's configuration now uses. The leaves keep their ties, because taking out the divider's bodies left the buffer's netlist with 52 fF of the 136 fF that Magic finds, under the half that signoff asks for. The whole macro with its phase generator in transistors agrees with the whole filter run leaf by leaf within 0.004 dB at typ (macro_tone against filter_tone, `signoff sim` at typ, 2026-12-23): gain at f0 −2.344 dB against −2.348 dB, and rejection 29.22 and 27.23 dB against 29.22 and 27.22 dB.
 

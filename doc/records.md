@@ -34,6 +34,22 @@ model_agree runs the whole transistor filter at the model's code with three tone
 
 Attempt 2 is the design in CI (slow_cold there: 0.058 dB). Three scratch runs at typ came with attempt 2. A transistor run with a 20 us settle moved the mean ratio by 0.0015 dB. An ngspice run of the model's own circuit with ideal switches agreed with the model within 0.002 dB. A transistor run with ideal leg resistors read 78.60 kHz, and the same run with the followers replaced by their 8.7 fF read 90.0 kHz (design notes, Followers at the switch nodes). The row stays open.
 
+## Production trim on the macro (make trim-transistors, 2026-12-24, typ, commit ae6166d)
+
+The bench ran on the macro's extraction with every block in transistors, the phase generator included, against the target of −3.1161 dB from `make trim-target`. The first run on the macro stopped at the bench's 90 minutes (design notes, The production trim on the macro ran out of time). This second run, with 240 minutes and the two response runs at once, finished on an otherwise idle machine:
+
+| Figure | Value |
+|---|---|
+| Code from the model's trim | 11 |
+| Code from the transistor trim | 11 |
+| Ratios on the way, against the target of −3.1161 dB | −3.4311 (code 15), −2.7729 (7), −3.1078 (11), −3.2735 (13), −3.1974 dB (12) |
+| Centre of the fitted response | f0 − 1.198 kHz |
+| Peak gain at the outputs | −2.31 dB |
+| −3 dB bandwidth from the two ratios at f0 ± 40 kHz | 80.31 kHz (+0.38% from 80 kHz) |
+| −3 dB bandwidth from the fit of six tones | 80.36 kHz |
+
+The transistor trim keeps the model's code, and its ratio lies 0.008 dB above the target. The ratios read within 0.0001 dB of those of the run that timed out. It took 6668 CPU seconds and 98 minutes of wall time, the build included: the five search runs took 14 to 17 minutes each, and the two response runs, side by side, 13 and 23 minutes.
+
 ## Production trim on transistors (make trim-transistors, 2026-12-23, typ, drawn core)
 
 The first run on the drawn core kept the bench's single tones of 100 mVpp, 8 us of settle and a 4 us window. With the model's target of −3.2159 dB it chose code 13 (ratio −3.2254 dB) and fitted 79.26 kHz, in 1832 CPU seconds. Its ratio at code 13 was 0.053 dB above that of the three-tone run of trim_check at the same code (−3.2782 dB), and the gain at f0 + 40 kHz read in two 2 us halves of its window differed by 0.067 dB, so single tones in a short window were not settled enough for the trim. The bench now reads both trim tones in one 25 us window after 8 us, as the production test does.
