@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Drawn leaves that keep every finger would add about 131 devices to every whole-filter run, near 49 minutes of CI on 8 cores.
      - serious
      - Every drawn leaf, the core too, is simulated on layout/extract_merged.tcl's extraction: one device per transistor with its width and junctions summed and all of Magic's capacitance, matched by signoff's LVS.
-     - doc/bench_times.md. The clean-clone CI run of commit 4dd1eb9 took 984 s of wall time with every leaf drawn, against 1985 s before (README).
+     - doc/bench_times.md. The clean-clone CI run of commit 4dd1eb9 took 984 s of wall time with every leaf drawn, against 1985 s before (README). With the macro's configuration added, the run of commit a89b6ac took 1691 s, of which 504 s went to the macro's spec check.
    * - DR-17
      - Four smaller findings: 10 ps of overlap gives 38.1 dB of image rejection at 60 pF, Cp must also be measured with b in antiphase, cmbuf_loop loaded vcm with the first cut's legs (20 kΩ into 100 pF), and core_tone held its legs at 35.2 kΩ at every corner.
      - minor

@@ -22,7 +22,7 @@ The whole diagram is one layout (layout/punctra.tcl): the five drawn leaves, the
 
 ## Results
 
-From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-23 (commit b95807e, 253 passed, 0 failed, 2181 s of wall time, beside a single-thread run of `make trim-transistors` on the same machine; the run of commit 5024047 printed the same table), worst over the corners typ, slow_cold, slow_hot and fast_cold. All seven configurations end SIGNOFF PASS: the macro (signoff/punctra_macro.toml, DRC, LVS, extraction, LEF and its rows), the whole filter run leaf by leaf (signoff/punctra.toml), and each drawn leaf alone. The Netlist column says where each figure comes from. "Whole macro" is the macro's own extraction with every block in transistors, the phase generator included. "Every leaf extracted" is each leaf's own extraction, joined by the top level with the wiring from the macro's extraction and the phase generator's RTL through d_cosim. Every extraction keeps one device per transistor with all of Magic's capacitance (`make extract`). The model takes its parameters from block runs on the leaves' extractions at the same corner and sample. The open item of signoff/pending is the enable mode, which is not built yet.
+From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-24 (commit a89b6ac, 253 passed, 0 failed, 1691 s of wall time with nothing else on the machine; the runs of commits 5024047 and b95807e printed the same table), worst over the corners typ, slow_cold, slow_hot and fast_cold. All seven configurations end SIGNOFF PASS: the macro (signoff/punctra_macro.toml, DRC, LVS, extraction, LEF and its rows), the whole filter run leaf by leaf (signoff/punctra.toml), and each drawn leaf alone. The Netlist column says where each figure comes from. "Whole macro" is the macro's own extraction with every block in transistors, the phase generator included. "Every leaf extracted" is each leaf's own extraction, joined by the top level with the wiring from the macro's extraction and the phase generator's RTL through d_cosim. Every extraction keeps one device per transistor with all of Magic's capacitance (`make extract`). The model takes its parameters from block runs on the leaves' extractions at the same corner and sample. The open item of signoff/pending is the enable mode, which is not built yet.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
