@@ -195,8 +195,8 @@ test: all tcltest signoff
 clean:
 	rm -rf $(BUILD)
 
-# Production trim run on the macro's extraction at typical, outside CI (five
-# search runs and two response runs). Its figures are recorded in doc/records.md.
+# Production trim run on the macro's extraction at typical, outside CI (five or
+# six search runs and two response runs). Its figures are recorded in doc/records.md.
 trim-transistors: all
 	signoff sim signoff/punctra_macro.toml trim_transistors --corner typ --samples 0 \
 	  --out $(BUILD)/signoff/trim_transistors

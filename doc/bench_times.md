@@ -26,4 +26,4 @@ CPU seconds of one run of each bench on this machine, one thread for each ngspic
 | image_transistors | block runs, one whole-filter run of 80 us at f0 + 20 kHz and the model (outside CI) | 483 to 519 |
 | substitutions | block runs, four transistor runs of three tones (33 us) at once and the model (outside CI) | 690 |
 
-A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults, the configurations of the core and of the four other leaves, and the macro's configuration with 4 corners of macro_tone. That `.ci/run` of commit a89b6ac took 1691 s of wall time on 8 cores with nothing else on the machine, build and Tcl tests included: 893 s for the spec check of the whole filter, 91 s for its faults and 504 s for the macro's spec check. Earlier runs took longer: 2286 s for commit 5024047 beside `make powerup` and `make trim-transistors`, 2181 s for commit b95807e beside `make trim-transistors`, and 2328 s for commit 91a50de, when the macro's three decks still ran one after the other. The CPU times of the whole-filter benches are 10% to 14% above those of the run of commit 4dd1eb9 (filter_tone 140 to 161 s, response 483 s), which had the wiring estimate. A macro run costs about five times a leaf-by-leaf run because of the phase generator's standard cells in transistors, even after its fill nets were taken out and KLU was set (design notes, Standard-cell fill in the macro's runs). The image_ideal times are from `make image-ideal` on the drawn core extracted finger by finger, image_transistors from `make image-transistors` with every leaf drawn, and substitutions from `make substitutions` with the core and the trim array drawn. `.ci/run` prints the wall time of every CI run.
+A whole CI run holds 4 corners and 5 mismatch samples of filter_tone, 4 corners of tuning and of model_agree, one response and one trim_check run, 28 runs of model_trim, 10 samples of model_image, 9 runs of phase_gap, the logic benches, the faults, the configurations of the core and of the four other leaves, and the macro's configuration with 4 corners of macro_tone. That `.ci/run` of commit a89b6ac took 1691 s of wall time on 8 cores with nothing else on the machine, build and Tcl tests included: 893 s for the spec check of the whole filter, 91 s for its faults and 504 s for the macro's spec check. Earlier runs took longer: 2286 s for commit 5024047 beside `make powerup` and `make trim-transistors`, 2181 s for commit b95807e beside `make trim-transistors`, and 2328 s for commit 91a50de, when the macro's three decks still ran one after the other. The CPU times of the whole-filter benches are 10% to 14% above those of the run of commit 4dd1eb9 (filter_tone 140 to 161 s, response 483 s), which had the wiring estimate, although the extracted wiring is smaller. We have not looked into the cause. A macro run costs about five times a leaf-by-leaf run because of the phase generator's standard cells in transistors, even after its fill nets were taken out and KLU was set (design notes, Standard-cell fill in the macro's runs). The image_ideal times are from `make image-ideal` on the drawn core extracted finger by finger, image_transistors from `make image-transistors` with every leaf drawn, and substitutions from `make substitutions` with the core and the trim array drawn. `.ci/run` prints the wall time of every CI run.

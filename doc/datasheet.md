@@ -40,7 +40,7 @@ The trim code must be held static. Code 0 bypasses every unit segment (the lowes
 
 ## Electrical characteristics
 
-At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from the `signoff run` of every configuration in the clean-clone CI run of commit 5024047 on 2026-12-23, which the run of commit a89b6ac on 2026-12-24 printed again to the digits shown, except the noise (the noise bench, same day). "Macro" figures come from the macro's own extraction with every block in transistors, the phase generator included. The other transistor figures take each leaf from its own extraction, joined by the top level with the wiring from the macro's extraction, and model figures take their parameters from block runs on the same netlists.
+At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from the `signoff run` of every configuration in the clean-clone CI run of commit a89b6ac on 2026-12-24 (the run of commit 5024047 printed the same digits), except the noise (the noise bench, 2026-12-23). "Macro" figures come from the macro's own extraction with every block in transistors, the phase generator included. The other transistor figures take each leaf from its own extraction, joined by the top level with the wiring from the macro's extraction, and model figures take their parameters from block runs on the same netlists.
 
 | Parameter | Condition | Limit | Least | Typical | Worst | From |
 |---|---|---|---|---|---|---|
