@@ -252,7 +252,7 @@ trim-target: all
 # changes, because logic_flow fails once its arrivals drift from the file.
 routed-delays:
 	@mkdir -p $(BUILD)/routed_delays model
-	SIGNOFF_DIR=$(abspath $(BUILD)/routed_delays) tclsh benches/logic_flow.tcl -write model/routed_delays.params \
+	SIGNOFF_DIR=$(abspath $(BUILD)/routed_delays) tclsh flow/logic_flow.tcl -write model/routed_delays.params \
 	  >$(BUILD)/routed_delays/bench.log 2>&1 || { cat $(BUILD)/routed_delays/bench.log; exit 1; }
 	@cat $(BUILD)/routed_delays/bench.log
 

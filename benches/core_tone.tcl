@@ -13,7 +13,7 @@ set reset_release $::wholefilter::reset_release
 # in filter_tone, codes 11, 2, 2 and 23, clean-clone CI run of 2026-12-23 with
 # the wiring from the macro's extraction)
 set trimmed_leg {typ 33.30e3 slow_cold 30.15e3 slow_hot 30.81e3 fast_cold 36.95e3}
-set corner [wholefilter::env CORNER]
+set corner [punctra::env CORNER]
 if {![dict exists $trimmed_leg $corner]} {
     error "core_tone has no trimmed leg resistance for corner $corner"
 }
@@ -24,7 +24,7 @@ set c 60e-12
 # so the run settles four time constants instead of two
 set settle 16e-6
 set window 4e-6
-set dir [wholefilter::rundir]
+set dir [punctra::rundir]
 
 # Capacitors start at the steady state of the tone
 set start [::punctra::cap_steady_state $amplitude $f0 $f0 [expr {2.0 * $rleg * $c}] $first_edge 0]
@@ -35,8 +35,8 @@ foreach k {0 1 2 3} value $start {
 
 set out [file join $dir core.txt]
 set deck "* Punctra core between two leg resistances
-.include [wholefilter::env HEADER]
-.include [wholefilter::env NETLIST]
+.include [punctra::env HEADER]
+.include [punctra::env NETLIST]
 .include $::wholefilter::root/build/netlist/punctra_predrv.spice
 .include $::wholefilter::root/spice/punctra_phasegen.spice
 .model punctra_phasegen_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"punctra_phasegen.vvp\"\] delay=100p
@@ -74,7 +74,7 @@ wrdata $out v(inp) v(inn) v(a) v(b)
 .endc
 .end
 "
-set data [wholefilter::run_deck [file join $dir core.sp] $deck $out]
+set data [punctra::run_deck [file join $dir core.sp] $deck $out]
 set gain [wholefilter::gain_db $data v(a) v(b) $f0 $settle [wholefilter::periods $f0 $window]]
 puts [format "gain_f0_db = %.4f" $gain]
 puts [format "cpu_s = %.1f" [::punctra::cpu_seconds]]

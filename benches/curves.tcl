@@ -49,10 +49,10 @@ proc is_odd_harmonic {freq} {
 
 # Code from the production trim at 27 C and 1.2 V, and the model at the
 # run's own supply and temperature
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
-set here [wholefilter::block_parameters corner]
-set model [wholefilter::model_parameters $here $code]
+set here [punctra::block_parameters corner]
+set model [punctra::model_parameters $here $code]
 
 # Centre and -3 dB points from the model's own search
 set band [wholefilter::model_bandwidth band $model]
@@ -107,7 +107,7 @@ foreach freq [lsort -integer -unique $wideFreqs] {
 }
 
 # Data files
-set dir [wholefilter::rundir]
+set dir [punctra::rundir]
 set out [open [file join $dir near.dat] w]
 puts $out "# Written by benches/curves.tcl: model at code $code, gain from the input to a - b"
 puts $out "# offset_khz gain_db"

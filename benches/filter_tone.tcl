@@ -3,12 +3,12 @@
 source [file join [file dirname [info script]] wholefilter.tcl]
 
 # Code from the production trim at 27 C and 1.2 V
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set result [wholefilter::trim $trimmed]
 set code [dict get $result code]
 
 # Block parameters at the corner's own supply and temperature
-set here [wholefilter::block_parameters corner]
+set here [punctra::block_parameters corner]
 set gains [wholefilter::filter_gains $here $code]
 set centre [dict get $gains centre]
 

@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] wholefilter.tcl]
 
 wholefilter::use_macro
 
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
-set here [wholefilter::block_parameters corner]
+set here [punctra::block_parameters corner]
 # The three runs go at once. Only this bench runs in the macro's
 # configuration, so its four corners leave cores free for them.
 set gains [wholefilter::filter_gains $here $code 3]

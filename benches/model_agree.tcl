@@ -8,11 +8,11 @@ set window [wholefilter::side_window]
 set tones [wholefilter::side_tones]
 
 # Code from the production trim at 27 C and 1.2 V
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
 
 # Both at the corner's own supply and temperature
-set here [wholefilter::block_parameters corner]
+set here [punctra::block_parameters corner]
 set file [wholefilter::tone_run agree $here $code $tones $settle $window]
 set data [::punctra::read_columns $file]
 set transistors {}
@@ -22,7 +22,7 @@ foreach {amp freq phase} $tones {
     lappend transistors [wholefilter::gain_db $data v(outp) v(outn) $freq $settle $periods]
     lappend nodes [wholefilter::gain_db $data v(xdut.a) v(xdut.b) $freq $settle $periods]
 }
-set model [wholefilter::model_gains agree [wholefilter::model_parameters $here $code] $tones $settle $window]
+set model [wholefilter::model_gains agree [punctra::model_parameters $here $code] $tones $settle $window]
 
 # Ratios to f0 from the output pins on transistors and from a and b on the
 # model, since the followers are flat over 80 kHz; the gain at f0 at a and b

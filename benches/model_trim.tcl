@@ -2,17 +2,17 @@
 
 source [file join [file dirname [info script]] wholefilter.tcl]
 
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set result [wholefilter::trim $trimmed]
 set code [dict get $result code]
 
 # Both -3 dB points at the run's own supply and temperature
-set here [wholefilter::block_parameters corner]
-set held [wholefilter::model_bandwidth held [wholefilter::model_parameters $here $code]]
+set here [punctra::block_parameters corner]
+set held [wholefilter::model_bandwidth held [punctra::model_parameters $here $code]]
 
 # Range of the trim at 27 C and 1.2 V from both -3 dB points at the end codes
-set widest [dict get [wholefilter::model_bandwidth code0 [wholefilter::model_parameters $trimmed 0]] bandwidth]
-set narrowest [dict get [wholefilter::model_bandwidth code31 [wholefilter::model_parameters $trimmed 31]] bandwidth]
+set widest [dict get [wholefilter::model_bandwidth code0 [punctra::model_parameters $trimmed 0]] bandwidth]
+set narrowest [dict get [wholefilter::model_bandwidth code31 [punctra::model_parameters $trimmed 31]] bandwidth]
 
 # Steps between all 32 codes from a fit to three tones 40 kHz apart, one
 # run each, which costs a tenth of the -3 dB search and gives a step within
@@ -21,7 +21,7 @@ set offset $::wholefilter::trim_offset
 set tones [wholefilter::side_tones]
 set widths {}
 for {set each 0} {$each < 32} {incr each} {
-    lassign [wholefilter::model_gains step$each [wholefilter::model_parameters $trimmed $each] $tones 10e-6 [wholefilter::side_window]] low centre high
+    lassign [wholefilter::model_gains step$each [punctra::model_parameters $trimmed $each] $tones 10e-6 [wholefilter::side_window]] low centre high
     lappend widths [dict get [::punctra::ratio_bandwidth $offset [expr {$low - $centre}] [expr {$high - $centre}]] bandwidth]
 }
 set stepMax 0.0
@@ -40,7 +40,7 @@ foreach {label delta} {low -25e-15 high 25e-15} {
         dict set shifted $key [expr {[dict get $trimmed $key] + $delta}]
     }
     set shiftedCode [dict get [wholefilter::trim $shifted] code]
-    set shiftedWidth [dict get [wholefilter::model_bandwidth cp_$label [wholefilter::model_parameters $shifted $shiftedCode]] bandwidth]
+    set shiftedWidth [dict get [wholefilter::model_bandwidth cp_$label [punctra::model_parameters $shifted $shiftedCode]] bandwidth]
     puts "trim_code_cp_$label = $shiftedCode"
     puts [format "bw_cp_%s_khz = %.3f" $label [expr {$shiftedWidth / 1e3}]]
 }

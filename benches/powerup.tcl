@@ -24,7 +24,7 @@ set tone_periods 4
 set hold 15e-6
 
 # Code from the production trim at 27 C and 1.2 V, as in filter_tone
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
 
 # Trim pins strapped to the rails, so they ramp with the supply
@@ -34,12 +34,12 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
 }
 
 # Deck
-set dir [wholefilter::rundir]
+set dir [punctra::rundir]
 set root $::wholefilter::root
 set out [file join $dir powerup.txt]
 set deck "* Punctra power-up
-.include [wholefilter::env HEADER]
-.include [wholefilter::env NETLIST]
+.include [punctra::env HEADER]
+.include [punctra::env NETLIST]
 [wholefilter::views].include $root/benches/coil.inc
 
 vdd vdd 0 pwl(0 0 $ramp {vdd})
@@ -63,7 +63,7 @@ wrdata $out v(vdd) v(vcm) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end
 "
-set data [wholefilter::run_deck [file join $dir powerup.sp] $deck $out]
+set data [punctra::run_deck [file join $dir powerup.sp] $deck $out]
 set times [dict get $data time]
 set outp [dict get $data v(outp)]
 set outn [dict get $data v(outn)]

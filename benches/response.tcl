@@ -6,12 +6,12 @@ set f0 $::wholefilter::f0
 set amplitude $::wholefilter::amplitude
 
 # Code from the production trim at 27 C and 1.2 V
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
 
 # Closed form with the loop R at that code and the measured Cp, here
-set here [wholefilter::block_parameters corner]
-set r [wholefilter::loop_r $here $code]
+set here [punctra::block_parameters corner]
+set r [punctra::loop_r $here $code]
 set c [dict get $here c]
 set share [wholefilter::sharing $here $r]
 

@@ -9,22 +9,22 @@ set settle 8e-6
 set window [wholefilter::side_window]
 set tones [wholefilter::side_tones]
 set offset $::wholefilter::trim_offset
-set dir [wholefilter::rundir]
+set dir [punctra::rundir]
 set root $::wholefilter::root
 
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
-set here [wholefilter::block_parameters corner]
-set model [wholefilter::model_parameters $here $code]
+set here [punctra::block_parameters corner]
+set model [punctra::model_parameters $here $code]
 
-set follower [wholefilter::figures [wholefilter::block_run outbuf substitution_outbuf]]
-set cin [expr {[wholefilter::figure $follower cin_ff] * 1e-15}]
-set edges [wholefilter::figures [wholefilter::block_run phase_edges substitution_edges]]
-set von [wholefilter::figure $edges von_v]
-set supply [wholefilter::env VDD]
+set follower [punctra::figures [punctra::block_run outbuf substitution_outbuf]]
+set cin [expr {[punctra::figure $follower cin_ff] * 1e-15}]
+set edges [punctra::figures [punctra::block_run phase_edges substitution_edges]]
+set von [punctra::figure $edges von_v]
+set supply [punctra::env VDD]
 
 set top [::punctra::read_file [file join $root build netlist punctra_wired.spice]]
-set cells [::punctra::read_file [wholefilter::env NETLIST]]
+set cells [::punctra::read_file [punctra::env NETLIST]]
 
 proc replaced {text old new} {
     if {[string first $old $text] < 0} {
@@ -90,7 +90,7 @@ foreach {label netlist level} $specs {
     lappend decks $deck
     lappend outs $out
 }
-wholefilter::ngspice_all $decks 4
+punctra::ngspice_all $decks 4
 
 proc band {gains} {
     global offset

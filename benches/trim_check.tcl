@@ -8,7 +8,7 @@ set window [wholefilter::side_window]
 set tones [wholefilter::side_tones]
 
 # The production trim runs at 27 C and 1.2 V, the conditions of typ
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set result [wholefilter::trim $trimmed]
 set code [dict get $result code]
 set target [dict get $result target]

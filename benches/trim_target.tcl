@@ -3,14 +3,14 @@
 set ::making_trim_target 1
 source [file join [file dirname [info script]] wholefilter.tcl]
 
-if {[wholefilter::env CORNER] ne "typ"} {
-    error "the trim target is set at the typical corner, not [wholefilter::env CORNER]"
+if {[punctra::env CORNER] ne "typ"} {
+    error "the trim target is set at the typical corner, not [punctra::env CORNER]"
 }
 set wanted $::wholefilter::target_bandwidth
 
 # Both legs scaled from the middle code, so every part but the leg stays as run
-set typical [wholefilter::block_parameters typical]
-set middle [wholefilter::model_parameters $typical 16]
+set typical [punctra::block_parameters typical]
+set middle [punctra::model_parameters $typical 16]
 proc scaled {scale} {
     global middle
     set model $middle

@@ -9,7 +9,7 @@ set offset $::wholefilter::trim_offset
 set settle 8e-6
 
 # Block parameters and the model's code, for comparison
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set modelTrim [wholefilter::trim $trimmed]
 
 # Gains at the output pins for sets of tones, one run for each set and JOBS

@@ -8,13 +8,13 @@ set settle 8e-6
 set window [wholefilter::side_window]
 
 # Code from the production trim at 27 C and 1.2 V
-set trimmed [wholefilter::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
+set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set result [wholefilter::trim $trimmed]
 set code [dict get $result code]
 
 # Block parameters at the corner's own supply and temperature
-set here [wholefilter::block_parameters corner]
-set r [wholefilter::loop_r $here $code]
+set here [punctra::block_parameters corner]
+set r [punctra::loop_r $here $code]
 set c [dict get $here c]
 
 # One run per centre. They run one after the other, because signoff counts

@@ -1,4 +1,4 @@
-# Deck writing and runs shared by the whole-filter benches
+# Whole-filter decks, and the model and trim calls of the benches
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
@@ -20,195 +20,18 @@ namespace eval ::wholefilter {
     variable trim_offset 40e3
     variable target_bandwidth 80e3
 
-    # Routed skew of the phase edges, read once from its file
-    variable skew ""
-
     # Netlist of the cells and top level of the tone decks; a study of one
     # substituted part points these at its own copies
     variable netlist ""
     variable top ""
 
     # The macro's extraction holds the top level and the phase generator in
-    # transistors, and its block runs take the leaves from block_netlist
+    # transistors, and its block runs take the leaves from their own netlist
     variable macro 0
-    variable block_netlist ""
 }
 # make trim-target writes the trim target, so its own run goes without one
 if {![info exists ::making_trim_target]} {
     source [file join $::wholefilter::root model trim_target.tcl]
-}
-
-# Environment
-proc ::wholefilter::env {name} {
-    set key SIGNOFF_$name
-    if {![info exists ::env($key)] || $::env($key) eq ""} {
-        error "$key is not set: run this bench through signoff"
-    }
-    return $::env($key)
-}
-
-proc ::wholefilter::rundir {} {
-    set dir [env DIR]
-    file mkdir $dir
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
-    set out [open [file join $dir .spiceinit] w]
-    puts $out "set num_threads=1"
-    puts $out "set ng_nomodcheck"
-    foreach model {psp103.osdi psp103_nqs.osdi r3_cmc.osdi mosvar.osdi} {
-        puts $out "osdi [file join $osdi $model]"
-    }
-    close $out
-
-    # ngspice lowercases the d_cosim model line, so the RTL goes into the run
-    # folder under a lowercase name
-    variable root
-    set rtl [file join $root build rtl punctra_phasegen.vvp]
-    if {![file exists $rtl]} {
-        error "$rtl is missing: run make first"
-    }
-    set link [file join $dir punctra_phasegen.vvp]
-    file delete $link
-    file link -symbolic $link $rtl
-    return $dir
-}
-
-# ngspice runs, JOBS at a time; a non-zero exit or an error line fails the bench
-proc ::wholefilter::ngspice_all {decks {jobs 1}} {
-    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set script ""
-        foreach deck [lrange $decks $first [expr {$first + $jobs - 1}]] {
-            set base [file rootname $deck]
-            append script "( cd [list [file dirname $deck]] && ngspice -b [list $deck] >[list $base.log] 2>&1 ; echo \$? >[list $base.status] ) &\n"
-        }
-        append script "\nwait"
-        if {[catch {exec bash -c $script} message]} {
-            error "ngspice runs failed: $message"
-        }
-    }
-
-    set texts {}
-    foreach deck $decks {
-        set base [file rootname $deck]
-        set status [string trim [::punctra::read_file $base.status]]
-        if {$status ne "0"} {
-            error "ngspice exited with status $status on $deck"
-        }
-        set text [::punctra::read_file $base.log]
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {timestep too small} $line]} {
-                error "ngspice reported \"[string trim $line]\" in $base.log"
-            }
-
-            # the phase generator must have loaded
-            if {[regexp {Unable to open input file|mismatched XSPICE/co-simulator} $line]} {
-                error "the phase generator did not load in $deck: [string trim $line]"
-            }
-
-            # the fallback can leave a node floating or a latch unsettled
-            if {[regexp {Transient op started} $line]} {
-                error "the operating point of $deck converged only by the transient fallback"
-            }
-        }
-        lappend texts $text
-    }
-    return $texts
-}
-
-proc ::wholefilter::ngspice {deck} {
-    return [lindex [ngspice_all [list $deck]] 0]
-}
-
-# Figures printed as "name = value" by a block deck
-proc ::wholefilter::figures {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[::punctra::is_number $value]} {
-                dict set result $name $value
-            }
-        }
-    }
-    return $result
-}
-
-proc ::wholefilter::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "block run printed no $name"
-    }
-    return [dict get $figures $name]
-}
-
-# Block run of one of the project's decks, optionally at the trim conditions
-proc ::wholefilter::block_run {bench name {temp ""} {vdd ""}} {
-    variable root
-    variable block_netlist
-    set dir [rundir]
-    set source [::punctra::read_file [file join $root benches $bench.sp]]
-    set source [string map [list {$ROOT} $root] $source]
-    set lines [split $source \n]
-    set deck "[lindex $lines 0]\n.include [env HEADER]\n"
-    if {$temp ne ""} {
-        append deck ".temp $temp\n.param vdd=$vdd\n"
-    }
-    append deck ".include [expr {$block_netlist eq "" ? [env NETLIST] : $block_netlist}]\n"
-    append deck [join [lrange $lines 1 end] \n]
-    set path [file join $dir $name.sp]
-    ::punctra::write_file $path $deck
-    return [ngspice $path]
-}
-
-# Block runs for the closed form and the model: a dict with rleg (mean of
-# both legs), rleg_a and rleg_b (32 codes each), rsw (largest switch), c
-# (mean), cp (larger node) and the model's own keys of each switch, capacitor,
-# node and phase edge
-proc ::wholefilter::block_parameters {name {temp ""} {vdd ""}} {
-    set trim [block_run rtrim ${name}_rtrim $temp $vdd]
-    set rleg {}
-    set rlegA {}
-    set rlegB {}
-    foreach line [split $trim \n] {
-        if {[regexp {^code (\d+) rp (\S+) rn (\S+)} $line -> code rp rn]} {
-            if {$code != [llength $rleg]} {
-                error "trim table out of order at code $code"
-            }
-            lappend rlegA [::punctra::require_positive rp $rp]
-            lappend rlegB [::punctra::require_positive rn $rn]
-            lappend rleg [expr {0.5 * ($rp + $rn)}]
-        }
-    }
-    if {[llength $rleg] != 32} {
-        error "trim run gave [llength $rleg] codes, not 32"
-    }
-    set result [dict create rleg $rleg rleg_a $rlegA rleg_b $rlegB]
-
-    # switch_rsw names each b-switch by the capacitor that it joins, and the
-    # model by the phase that drives it, two capacitors on
-    set switch [figures [block_run switch_rsw ${name}_switch $temp $vdd]]
-    dict set result rsw [figure $switch rsw_ohm]
-    dict set result c [expr {[figure $switch c_pf] * 1e-12}]
-    dict set result cp [expr {[figure $switch cp_ff] * 1e-15}]
-    dict set result cp_a [expr {[figure $switch cp_a_ff] * 1e-15}]
-    dict set result cp_b [expr {[figure $switch cp_b_ff] * 1e-15}]
-    dict set result cp_node_a [expr {[figure $switch cp_node_a_ff] * 1e-15}]
-    dict set result cp_node_b [expr {[figure $switch cp_node_b_ff] * 1e-15}]
-    foreach k {0 1 2 3} {
-        dict set result rsw_a$k [figure $switch rsw_a${k}_ohm]
-        dict set result rsw_b$k [figure $switch rsw_b[expr {($k + 2) % 4}]_ohm]
-        dict set result c$k [expr {[figure $switch c${k}_pf] * 1e-12}]
-    }
-
-    set edges [figures [block_run phase_edges ${name}_edges $temp $vdd]]
-    foreach k {0 1 2 3} {
-        dict set result on$k [expr {[figure $edges on${k}_ps] * 1e-12}]
-        dict set result off$k [expr {[figure $edges off${k}_ps] * 1e-12}]
-    }
-    return $result
-}
-
-proc ::wholefilter::loop_r {parameters code} {
-    set rleg [lindex [dict get $parameters rleg] $code]
-    return [::punctra::loop_resistance $rleg [dict get $parameters rsw]]
 }
 
 proc ::wholefilter::centre {f0} {
@@ -222,34 +45,15 @@ proc ::wholefilter::sharing {parameters r {f0 ""}} {
     return [::punctra::sharing $r [dict get $parameters cp] [centre $f0]]
 }
 
-# Model parameters at one code from block runs, with the routed skew of the
-# phase generator's outputs added to the edges of each phase
-proc ::wholefilter::model_parameters {parameters code} {
-    set model [dict create \
-        rleg_a [lindex [dict get $parameters rleg_a] $code] \
-        rleg_b [lindex [dict get $parameters rleg_b] $code] \
-        cp_a [dict get $parameters cp_node_a] \
-        cp_b [dict get $parameters cp_node_b]]
-    set skew [routed_skew]
-    foreach k {0 1 2 3} {
-        foreach key [list rsw_a$k rsw_b$k c$k] {
-            dict set model $key [dict get $parameters $key]
-        }
-        dict set model on$k [expr {[dict get $parameters on$k] + [dict get $skew on$k]}]
-        dict set model off$k [expr {[dict get $parameters off$k] + [dict get $skew off$k]}]
-    }
-    return $model
-}
-
 # Code from the production trim at 27 C and 1.2 V, and the block runs and
 # model parameters at the corner's own supply and temperature, same sample:
 # a list of code, block parameters and model parameters
 proc ::wholefilter::trimmed_model {} {
     variable trim_temp
     variable trim_vdd
-    set code [dict get [trim [block_parameters trim $trim_temp $trim_vdd]] code]
-    set here [block_parameters corner]
-    return [list $code $here [model_parameters $here $code]]
+    set code [dict get [trim [::punctra::block_parameters trim $trim_temp $trim_vdd]] code]
+    set here [::punctra::block_parameters corner]
+    return [list $code $here [::punctra::model_parameters $here $code]]
 }
 
 # Input at f0 + 20 kHz, its image at f0 - 20 kHz, and a window of 50 us
@@ -259,49 +63,8 @@ proc ::wholefilter::image_tones {} {
     return [list [expr {$f0 + 20e3}] [expr {$f0 - 20e3}] 50e-6]
 }
 
-# Routed arrivals of ph[3:0] from the phase generator's flow, each less the
-# mean of all eight, at the flow's corner for this process (both at typical)
-proc ::wholefilter::routed_skew {} {
-    variable root
-    variable skew
-    if {$skew ne ""} {
-        return $skew
-    }
-    set path [file join $root model routed_delays.params]
-    set arrivals [dict create]
-    foreach line [split [::punctra::read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![regexp {^(ph[0-3]_(rise|fall)_(slow|fast))\s+(\S+)$} $line -> key - - value]
-                || ![::punctra::is_number $value]} {
-            error "[file tail $path]: cannot read \"$line\""
-        }
-        dict set arrivals $key $value
-    }
-    set corners [dict get {ss slow ff fast tt {slow fast}} [env PROCESS]]
-    set edges {}
-    foreach k {0 1 2 3} {
-        foreach {edge key} [list rise on$k fall off$k] {
-            set sum 0.0
-            foreach corner $corners {
-                set name ph${k}_${edge}_$corner
-                if {![dict exists $arrivals $name]} {
-                    error "[file tail $path] has no $name"
-                }
-                set sum [expr {$sum + [dict get $arrivals $name]}]
-            }
-            dict set edges $key [expr {$sum / [llength $corners]}]
-        }
-    }
-    set mean [expr {[tcl::mathop::+ {*}[dict values $edges]] / 8.0}]
-    set skew [dict map {key value} $edges {expr {$value - $mean}}]
-    return $skew
-}
-
 proc ::wholefilter::model_dir {} {
-    set dir [file join [rundir] model]
+    set dir [file join [::punctra::rundir] model]
     file mkdir $dir
     return $dir
 }
@@ -342,7 +105,7 @@ proc ::wholefilter::trim_ratio {name model} {
 }
 
 proc ::wholefilter::model_ratio {parameters code} {
-    return [lindex [trim_ratio trim_code$code [model_parameters $parameters $code]] 1]
+    return [lindex [trim_ratio trim_code$code [::punctra::model_parameters $parameters $code]] 1]
 }
 
 # Production trim on the model with block parameters at 27 C, 1.2 V. The
@@ -356,7 +119,7 @@ proc ::wholefilter::trim {parameters} {
 }
 
 proc ::wholefilter::bandwidth {parameters code {f0 ""}} {
-    set r [loop_r $parameters $code]
+    set r [::punctra::loop_r $parameters $code]
     return [::punctra::bandwidth $r [dict get $parameters c] [sharing $parameters $r $f0]]
 }
 
@@ -383,7 +146,6 @@ proc ::wholefilter::views {{toplevel ""}} {
 proc ::wholefilter::use_macro {} {
     variable root
     variable macro
-    variable block_netlist
     set leaves {}
     foreach cell {punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf} {
         set path [file join $root build extracted_merged $cell.spice]
@@ -392,8 +154,8 @@ proc ::wholefilter::use_macro {} {
         }
         append leaves [::punctra::read_file $path]
     }
-    set block_netlist [file join [rundir] leaves.spice]
-    ::punctra::write_file $block_netlist $leaves
+    set ::punctra::block_netlist [file join [::punctra::rundir] leaves.spice]
+    ::punctra::write_file $::punctra::block_netlist $leaves
     set macro 1
 }
 
@@ -405,11 +167,11 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     variable reset_release
     variable netlist
     variable top
-    set cells [expr {$netlist eq "" ? [env NETLIST] : $netlist}]
+    set cells [expr {$netlist eq "" ? [::punctra::env NETLIST] : $netlist}]
     set f0 [centre $f0]
     set clock_period [expr {1.0 / (4.0 * $f0)}]
-    set dir [rundir]
-    set r [loop_r $parameters $code]
+    set dir [::punctra::rundir]
+    set r [::punctra::loop_r $parameters $code]
     set tau [expr {$r * [dict get $parameters c]}]
     set share [sharing $parameters $r $f0]
     if {[llength $tones] == 0 || [llength $tones] % 3 != 0 || [llength $tones] > 9} {
@@ -440,7 +202,7 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     set stop [expr {$settle + $window}]
     set out [file join $dir $name.txt]
     set deck "* Punctra whole filter, $name
-.include [env HEADER]
+.include [::punctra::env HEADER]
 .include $cells
 [views $top].include $root/benches/coil.inc
 
@@ -483,24 +245,13 @@ proc ::wholefilter::tone_runs {specs {jobs 1}} {
         lappend decks $deck
         lappend outs $out
     }
-    ngspice_all $decks $jobs
+    ::punctra::ngspice_all $decks $jobs
     foreach out $outs {
         if {![file exists $out]} {
             error "[file tail $out] was not written"
         }
     }
     return $outs
-}
-
-# One deck of the bench's own, and the columns that it writes
-proc ::wholefilter::run_deck {path deck out} {
-    ::punctra::write_file $path $deck
-    file delete $out
-    ngspice $path
-    if {![file exists $out]} {
-        error "[file tail $out] was not written"
-    }
-    return [::punctra::read_columns $out]
 }
 
 proc ::wholefilter::tone_run {args} {

@@ -1,4 +1,4 @@
-# Phase generator on sg13g2_stdcell, run by benches/logic_flow.tcl
+# Phase generator on sg13g2_stdcell, run by flow/logic_flow.tcl
 
 HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 

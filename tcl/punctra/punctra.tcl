@@ -88,7 +88,7 @@ proc ::punctra::db {value} {
 }
 
 namespace eval ::punctra {
-    foreach file {columns.tcl tone.tcl settle.tcl closed_form.tcl trim.tcl steady_state.tcl loop.tcl fit.tcl model.tcl ideal.tcl netlist.tcl} {
+    foreach file {columns.tcl tone.tcl settle.tcl closed_form.tcl trim.tcl steady_state.tcl loop.tcl fit.tcl model.tcl ideal.tcl netlist.tcl runs.tcl blocks.tcl} {
         source [file join $library $file]
     }
     unset file

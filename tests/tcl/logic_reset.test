@@ -20,7 +20,7 @@ proc reset_bench {name bench args} {
     return [list $status $figures]
 }
 
-set bench [file join $root benches logic_reset.tcl]
+set bench [file join $root rtl tb logic_reset.tcl]
 
 # Copy of the RTL with a test patch applied
 proc patched_rtl {name patch} {
@@ -44,13 +44,13 @@ test logic-reset-1.2 {a bit left out of the reset is counted} -body {
 } -result {1 0 1}
 
 test logic-reset-1.3 {a missing RTL file fails the bench} -body {
-    # the bench and its testbench in a project tree without rtl/
+    # the bench and its testbench in a project tree without the RTL
     set tree [makeDirectory tree_no_rtl]
-    file mkdir [file join $tree benches]
+    file mkdir [file join $tree rtl tb]
     foreach name {logic.tcl logic_reset.tcl logic_reset_tb.sv} {
-        file copy -force [file join $root benches $name] [file join $tree benches]
+        file copy -force [file join $root rtl tb $name] [file join $tree rtl tb]
     }
-    lassign [reset_bench no_rtl [file join $tree benches logic_reset.tcl]] status figures
+    lassign [reset_bench no_rtl [file join $tree rtl tb logic_reset.tcl]] status figures
     list $status [dict exists $figures unknown_outputs]
 } -result {1 0}
 

@@ -1,6 +1,6 @@
 # Runs and figures shared by the phase generator's benches
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
 package require punctra
 
