@@ -33,27 +33,37 @@ $(BUILD)/netlist/punctra_wired.spice: spice/punctra.spice spice/punctra_wires.sp
 	  awk '/^\.ends/ { print "xwires a b phd0 phd1 phd2 phd3 ph0 ph1 ph2 ph3 outp outn vss punctra_wires" } { print }' $<; } >$@
 	@test $$(grep -c '^xwires ' $@) -eq 1 || { echo "$@ did not get the wiring"; exit 1; }
 
+# The RTL instantiates the kit's clock gate, so every Icarus compile takes the
+# kit's cell models as library files, of which only the cells in use are
+# elaborated. Icarus reports each specify path of the models that it skips,
+# so its messages go to a log.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CELL_MODELS := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
 rtl: $(BUILD)/rtl/punctra_phasegen.vvp
 
-$(BUILD)/rtl/punctra_phasegen.vvp: rtl/punctra_phasegen.sv
+$(BUILD)/rtl/punctra_phasegen.vvp: rtl/punctra_phasegen.sv $(CELL_MODELS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $< $(patsubst %,-l %,$(CELL_MODELS)) >$(@D)/punctra_phasegen.log 2>&1 \
+	  || { cat $(@D)/punctra_phasegen.log; exit 1; }
 
 # Phase generator on the kit's standard cells, for the benches that run it as
 # transistors: Yosys maps the RTL onto sg13g2_stdcell at typical, and
-# spice/phasegen_cells.tcl writes the SPICE subcircuit of that netlist.
-STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+# spice/phasegen_cells.tcl writes the SPICE subcircuit of that netlist. The
+# kit's Liberty is read first as black boxes, so the clock gate that the RTL
+# instantiates stays the kit's cell.
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-PHASEGEN_PORTS := clk4 rst_n ph0 ph1 ph2 ph3 vdd vss
+PHASEGEN_PORTS := clk4 rst_n en ph0 ph1 ph2 ph3 vdd vss
 
 phasegen-cells: $(BUILD)/phasegen/punctra_phasegen_cells.spice
 
 $(BUILD)/phasegen/punctra_phasegen_synth.v: rtl/punctra_phasegen.sv
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_slang $<; synth -top punctra_phasegen -flatten; \
+	TMPDIR=/tmp yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(STDCELL_LIB); read_slang $<; synth -top punctra_phasegen -flatten; \
 	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean -purge; \
 	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; splitnets -ports; opt_clean -purge; \
 	  write_verilog -noattr -noexpr $@"
+	@grep -q '^ *sg13g2_slgcp_1 ' $@ || { rm -f $@; echo "the synthesised phase generator lost its clock gate"; exit 1; }
 
 $(BUILD)/phasegen/punctra_phasegen_cells.spice: $(BUILD)/phasegen/punctra_phasegen_synth.v spice/phasegen_cells.tcl
 	tclsh spice/phasegen_cells.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ punctra_phasegen "$(PHASEGEN_PORTS)"
@@ -91,9 +101,10 @@ MODEL_SOURCES := model/punctra_model.sv model/punctra_model_tb.sv rtl/punctra_ph
 
 model: $(BUILD)/model/punctra_model_tb.vvp
 
-$(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES)
+$(BUILD)/model/punctra_model_tb.vvp: $(MODEL_SOURCES) $(CELL_MODELS)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s punctra_model_tb -o $@ $(MODEL_SOURCES)
+	iverilog -g2012 -s punctra_model_tb -o $@ $(MODEL_SOURCES) $(patsubst %,-l %,$(CELL_MODELS)) \
+	  >$(@D)/punctra_model_tb.log 2>&1 || { cat $(@D)/punctra_model_tb.log; exit 1; }
 
 # Each layout takes seconds, so every one is drawn again on every call.
 # Magic exits with 0 even when the script stops on a Tcl error, so the old GDS

@@ -7,6 +7,7 @@ module punctra_model_tb;
 
   logic clk4 = 1'b0;
   logic rst_n;
+  logic en = 1'b1;
   logic [3:0] ph;
   real f0;
   real reset_release = 2e-9;
@@ -14,6 +15,7 @@ module punctra_model_tb;
   punctra_phasegen #(.N(4)) phasegen (
       .clk4(clk4),
       .rst_n(rst_n),
+      .en(en),
       .ph(ph)
   );
 

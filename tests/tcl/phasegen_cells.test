@@ -4,9 +4,9 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set generator [file join $here .. .. spice phasegen_cells.tcl]
-set ports "clk4 rst_n ph0 ph1 vdd vss"
+set ports "clk4 rst_n en ph0 ph1 vdd vss"
 
-# Three kit cells, one of them fill without devices
+# Five kit cells, one of them fill without devices
 set kit [join {
     {.subckt sg13g2_buf_8 X A VDD VSS}
     {XN0 X A VSS VSS sg13_lv_nmos w=1u l=130n}
@@ -15,22 +15,36 @@ set kit [join {
     {+ VDD VSS}
     {XN1 Q D VSS VSS sg13_lv_nmos w=1u l=130n}
     {.ends}
+    {.subckt sg13g2_slgcp_1 GCLK CLK GATE SCE VDD VSS}
+    {XN2 GCLK CLK VSS VSS sg13_lv_nmos w=1u l=130n}
+    {.ends}
+    {.subckt sg13g2_tielo L_LO VDD VSS}
+    {XN3 L_LO VDD VSS VSS sg13_lv_nmos w=1u l=130n}
+    {.ends}
     {.subckt sg13g2_fill_2 VDD VSS}
     {.ends}
 } \n]\n
 
-# As the flow writes it: a bus port, escaped names and fill
+# As the flow writes it: a bus port, escaped names, the clock gate and fill
 set routed [join {
-    {module top (clk4, rst_n, ph);}
+    {module top (clk4, en, rst_n, ph);}
     { input clk4;}
+    { input en;}
     { input rst_n;}
     { output [1:0] ph;}
+    { wire net;}
     { wire net1;}
+    { wire clk_gated;}
     { wire \ph_next[0] ;}
+    { sg13g2_slgcp_1 clock_gate (.GATE(en),}
+    {    .SCE(net),}
+    {    .CLK(clk4),}
+    {    .GCLK(clk_gated));}
+    { sg13g2_tielo clock_gate_1 (.L_LO(net));}
     { sg13g2_dfrbpq_1 \ph[0]$_DFF_PN0_  (.RESET_B(rst_n),}
     {    .D(\ph_next[0] ),}
     {    .Q(net1),}
-    {    .CLK(clk4));}
+    {    .CLK(clk_gated));}
     { sg13g2_buf_8 output2 (.A(net1),}
     {    .X(ph[0]));}
     { sg13g2_buf_8 output3 (.A(net1),}
@@ -41,12 +55,15 @@ set routed [join {
 
 # As Yosys writes it after splitnets -ports
 set synthesised [join {
-    {module top(clk4, rst_n, \ph[0] , \ph[1] );}
+    {module top(clk4, rst_n, en, \ph[0] , \ph[1] );}
     {  input clk4;}
     {  input rst_n;}
+    {  input en;}
     {  output \ph[0] ;}
     {  output \ph[1] ;}
-    {  sg13g2_dfrbpq_1 _1_ (.CLK(clk4), .D(\ph[1] ), .Q(\ph[0] ), .RESET_B(rst_n));}
+    {  sg13g2_tielo _0_ (.L_LO(_3_));}
+    {  sg13g2_slgcp_1 clock_gate (.CLK(clk4), .GATE(en), .GCLK(clk_gated), .SCE(_3_));}
+    {  sg13g2_dfrbpq_1 _1_ (.CLK(clk_gated), .D(\ph[1] ), .Q(\ph[0] ), .RESET_B(rst_n));}
     {  sg13g2_buf_8 _2_ (.A(\ph[0] ), .X(\ph[1] ));}
     {endmodule}
 } \n]\n
@@ -71,14 +88,14 @@ proc generate {netlist ports} {
 
 test phasegen-cells-1.1 {routed netlist: bus bits, escaped names, no fill} -body {
     lrange [generate $routed $ports] 0 1
-} -result {0 {{.subckt top clk4 rst_n ph0 ph1 vdd vss} {xph_0__DFF_PN0_ net1 clk4 ph_next_0 rst_n vdd vss sg13g2_dfrbpq_1} {xoutput2 ph0 net1 vdd vss sg13g2_buf_8} {xoutput3 ph1 net1 vdd vss sg13g2_buf_8} .ends}}
+} -result {0 {{.subckt top clk4 rst_n en ph0 ph1 vdd vss} {xclock_gate clk_gated clk4 en net vdd vss sg13g2_slgcp_1} {xclock_gate_1 net vdd vss sg13g2_tielo} {xph_0__DFF_PN0_ net1 clk_gated ph_next_0 rst_n vdd vss sg13g2_dfrbpq_1} {xoutput2 ph0 net1 vdd vss sg13g2_buf_8} {xoutput3 ph1 net1 vdd vss sg13g2_buf_8} .ends}}
 
 test phasegen-cells-1.2 {synthesised netlist with split ports} -body {
     lrange [generate $synthesised $ports] 0 1
-} -result {0 {{.subckt top clk4 rst_n ph0 ph1 vdd vss} {x_1_ ph0 clk4 ph1 rst_n vdd vss sg13g2_dfrbpq_1} {x_2_ ph1 ph0 vdd vss sg13g2_buf_8} .ends}}
+} -result {0 {{.subckt top clk4 rst_n en ph0 ph1 vdd vss} {x_0_ _3_ vdd vss sg13g2_tielo} {xclock_gate clk_gated clk4 en _3_ vdd vss sg13g2_slgcp_1} {x_1_ ph0 clk_gated ph1 rst_n vdd vss sg13g2_dfrbpq_1} {x_2_ ph1 ph0 vdd vss sg13g2_buf_8} .ends}}
 
 test phasegen-cells-2.1 {a port missing from the list fails} -body {
-    lassign [generate $routed "clk4 rst_n ph0 vdd vss"] status - output
+    lassign [generate $routed "clk4 rst_n ph0 ph1 vdd vss"] status - output
     list $status [string match {*do not match the module's*} $output]
 } -result {1 1}
 
