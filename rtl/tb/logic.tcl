@@ -17,6 +17,24 @@ proc ::logic::rundir {} {
     return $dir
 }
 
+# Icarus arguments for the kit's cell models, whose clock gate the RTL
+# instantiates. As library files, only the cells in use are elaborated.
+proc ::logic::cell_models {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set arguments {}
+    foreach name {sg13g2_stdcell.v sg13g2_udp.v} {
+        set path [file join $dir $name]
+        if {![file isfile $path]} {
+            error "no cell model at $path"
+        }
+        lappend arguments -l $path
+    }
+    return $arguments
+}
+
 # Runs a command with its output in LOG. A non-zero exit, a kill or a
 # missing program is an error that names the log.
 proc ::logic::run {log args} {

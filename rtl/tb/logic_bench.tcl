@@ -48,7 +48,7 @@ set params [file join $dir logic_bench.params]
 set image [file join $dir logic_bench.vvp]
 file delete $image
 logic::run [file join $dir logic_bench_compile.log] \
-    iverilog -g2012 -o $image $rtl $model [file join $root rtl tb logic_bench_tb.sv]
+    iverilog -g2012 -o $image $rtl $model [file join $root rtl tb logic_bench_tb.sv] {*}[logic::cell_models]
 logic::run [file join $dir logic_bench_sim.log] vvp -n $image +model_params=$params
 
 set log [file join $dir logic_bench_sim.log]

@@ -7,6 +7,8 @@ module logic_bench_tb;
   localparam int Seed = 17;
   localparam int StateCycles = 10;
   localparam int Resets = 80;
+  localparam int Standbys = 80;
+  localparam int EdgeWindowPs = 25;
   localparam int Recovery = 4;
   localparam int ReportLimit = 20;
   localparam real SettleTime = 30e3;
@@ -16,11 +18,13 @@ module logic_bench_tb;
 
   logic clk4 = 1'b0;
   logic rst_n = 1'b1;
+  logic en = 1'b1;
   logic [3:0] ph;
 
   punctra_phasegen dut (
       .clk4(clk4),
       .rst_n(rst_n),
+      .en(en),
       .ph(ph)
   );
 
@@ -50,16 +54,21 @@ module logic_bench_tb;
     return low + value % (high - low + 1);
   endfunction
 
-  // Disturbances: a forced state or a reset edge restarts the edge count
+  // Disturbances: a forced state, a reset edge or a standby restarts the edge count
   int edges = 0;
   logic from_reset = 1'b1;
+  logic forced = 1'b0;
   logic started = 1'b0;
+  logic waiting_start = 1'b0;
+  real release_time = 0.0;
 
   always @(posedge clk4) begin
-    if (rst_n) edges <= edges + 1;
+    if (rst_n && en) edges <= edges + 1;
+    forced <= 1'b0;
   end
 
   task start_from(input logic [3:0] state);
+    forced = 1'b1;
     force dut.ph = state;
     #1 release dut.ph;
     edges = 0;
@@ -74,6 +83,25 @@ module logic_bench_tb;
     repeat (hold) @(posedge clk4);
     #(draw(5, 55)) rst_n = 1'b1;
     edges = 0;
+  endtask
+
+  // en falls at any instant and rises within EdgeWindowPs of a rising clk4
+  // edge, on either side. Every other standby also pulses rst_n, which must
+  // not start the ring while en is low.
+  task automatic standby(input real offset, input int hold, input logic pulse_reset, input int release_ps);
+    #(offset) en = 1'b0;
+    edges = 0;
+    from_reset = 1'b0;
+    waiting_start = 1'b0;
+    if (pulse_reset) begin
+      @(negedge clk4) rst_n = 1'b0;
+      @(negedge clk4) rst_n = 1'b1;
+    end
+    repeat (hold) @(negedge clk4);
+    #(Period / 2 + release_ps * 1e-3) en = 1'b1;
+    release_time = $realtime;
+    edges = 0;
+    waiting_start = 1'b1;
   endtask
 
   // Checks
@@ -96,6 +124,28 @@ module logic_bench_tb;
     return {value[2:0], value[3]};
   endfunction
 
+  // At every change of the outputs. Clearing on en is asynchronous, and en
+  // can fall on a clock edge, so the outputs are held low from 1 ps after the fall.
+  real fall_time = -1.0;
+
+  always @(negedge en) begin
+    fall_time = $realtime;
+    #0.001;
+    if (started && ph !== 4'b0000) miss("a phase still high 1 ps after en fell");
+  end
+
+  always @(ph) begin
+    if (started && !$isunknown(ph)) begin
+      if (!forced && $countones(ph) > 1) miss("more than one phase high at a change");
+      if (en === 1'b0 && $realtime > fall_time && ph != 4'b0000) miss("a phase rose while en was low");
+      if (waiting_start && ph != 4'b0000) begin
+        if (ph != 4'b0001) miss("ph0 is not the first phase after en rose");
+        if ($realtime - release_time > 2 * Period) miss("ph0 later than two cycles after en rose");
+        waiting_start = 1'b0;
+      end
+    end
+  end
+
   // every cycle, in the middle of the clock's low half
   always @(negedge clk4) begin
     cycle++;
@@ -107,6 +157,8 @@ module logic_bench_tb;
         if (!rst_n && ph != 4'b0000) miss("a phase high in reset");
         if (from_reset && rst_n && edges == 0 && ph != 4'b0000) miss("a phase high before the first edge after reset");
         if (from_reset && edges == 1 && ph != 4'b0001) miss("ph0 is not the first phase after reset");
+        if (!en && ph != 4'b0000) miss("a phase high while en is low");
+        if (waiting_start && $realtime - release_time > 2 * Period) miss("no phase two cycles after en rose");
         if (edges >= Recovery && !one_hot(ph)) miss("not exactly one phase high a period after a disturbance");
         if (edges >= 2 && previous_edges == edges - 1 && one_hot(previous) && ph != after(previous))
           miss("phase out of order");
@@ -187,6 +239,11 @@ module logic_bench_tb;
     for (int i = 0; i < Resets; i++) begin
       repeat (draw(2, 16)) @(negedge clk4);
       reset_at(draw(1, 60), draw(1, 4));
+    end
+
+    for (int i = 0; i < Standbys; i++) begin
+      repeat (draw(2, 16)) @(negedge clk4);
+      standby(draw(0, 62499) * 1e-3, draw(1, 4), i % 2, draw(-EdgeWindowPs, EdgeWindowPs));
     end
 
     check_in_band();

@@ -16,7 +16,7 @@ set image [file join $dir logic_reset.vvp]
 file delete $image
 
 logic::run [file join $dir logic_reset_compile.log] \
-    iverilog -g2012 -o $image $rtl [file join $::logic::root rtl tb logic_reset_tb.sv]
+    iverilog -g2012 -o $image $rtl [file join $::logic::root rtl tb logic_reset_tb.sv] {*}[logic::cell_models]
 logic::run [file join $dir logic_reset_sim.log] vvp -n $image
 
 set figures [logic::sim_figures [file join $dir logic_reset_sim.log]]

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of the phase generator: x and z outputs from the first reset edge on
+// Reset test of the phase generator: x and z outputs from the first clearing edge on
 module logic_reset_tb;
 
   localparam real Period = 62.5;
@@ -9,17 +9,26 @@ module logic_reset_tb;
   localparam int ResetCycles = 3;
 
   logic clk4 = 1'b0;
-  logic rst_n = 1'b1;
-  logic [3:0] ph;
+  logic clear_n = 1'b1;
+  logic [3:0] ph, ph_standby;
   logic watching = 1'b0;
   int unknown_outputs = 0;
   int samples = 0;
   int checked_cycles = 0;
 
+  // One ring is cleared by rst_n and the other by en, from the same edges
   punctra_phasegen dut (
       .clk4(clk4),
-      .rst_n(rst_n),
+      .rst_n(clear_n),
+      .en(1'b1),
       .ph(ph)
+  );
+
+  punctra_phasegen dut_standby (
+      .clk4(clk4),
+      .rst_n(1'b1),
+      .en(clear_n),
+      .ph(ph_standby)
   );
 
   always #(Period / 2) clk4 = ~clk4;
@@ -27,6 +36,7 @@ module logic_reset_tb;
   task automatic sample();
     for (int i = 0; i < 4; i++) begin
       if (ph[i] === 1'bx || ph[i] === 1'bz) unknown_outputs++;
+      if (ph_standby[i] === 1'bx || ph_standby[i] === 1'bz) unknown_outputs++;
     end
     samples++;
   endtask
@@ -40,29 +50,30 @@ module logic_reset_tb;
   end
 
   // a change to x or z between samples counts too
-  always @(ph) begin
-    if (watching && $isunknown(ph)) sample();
+  always @(ph or ph_standby) begin
+    if (watching && ($isunknown(ph) || $isunknown(ph_standby))) sample();
   end
 
-  // reset edge, held for CYCLES, then the ring runs
-  task automatic pulse_reset(int cycles);
+  // clearing edge, held for CYCLES, then the rings run
+  task automatic pulse_clear(int cycles);
     #(Period / 4);
-    rst_n = 1'b0;
+    clear_n = 1'b0;
     watching = 1'b1;
     #1 sample();
     repeat (cycles) @(negedge clk4);
-    rst_n = 1'b1;
+    clear_n = 1'b1;
     #1 sample();
     repeat (RunCycles) @(negedge clk4);
   endtask
 
   initial begin
-    // Reset falls before the first rising clk4 edge, while the registers still
-    // hold Icarus's power-up x. A bit that the reset misses stays x and is counted.
-    pulse_reset(PowerUpCycles);
+    // rst_n and en fall before the first rising clk4 edge, while the registers
+    // still hold Icarus's power-up x. A bit that the clear misses stays x and
+    // is counted.
+    pulse_clear(PowerUpCycles);
 
-    // reset again while the ring runs
-    pulse_reset(ResetCycles);
+    // again while the rings run
+    pulse_clear(ResetCycles);
 
     #1;
     $display("unknown_outputs = %0d", unknown_outputs);
