@@ -23,7 +23,7 @@ for index in layout.layer_indexes():
             shape.text_string = "ph" + match.group(1)
         labels.add(shape.text_string)
 
-missing = {"clk4", "rst_n", "ph0", "ph1", "ph2", "ph3", "VDD", "VSS"} - labels
+missing = {"clk4", "rst_n", "en", "ph0", "ph1", "ph2", "ph3", "VDD", "VSS"} - labels
 if missing:
     raise RuntimeError("%s has no label %s" % (flow_gds, " ".join(sorted(missing))))
 

@@ -8,8 +8,8 @@ foreach {pin x} {ph[0] 95.04 ph[1] 103.2 ph[2] 110.88 ph[3] 119.04} {
     -force_to_die_boundary
 }
 
-# Clock and reset on the west edge at 70 and 60 um
-foreach {pin y} {clk4 70.14 rst_n 60.06} {
+# Clock, reset and enable on the west edge at 70, 60 and 50 um
+foreach {pin y} {clk4 70.14 rst_n 60.06 en 49.98} {
   place_pin -pin_name $pin -layer Metal3 -location [list 0 $y] -pin_size {0.72 0.2} \
     -force_to_die_boundary
 }
