@@ -10,13 +10,13 @@ Punctra CMBUF loop gain with 1 pF and with the coil and filter at both ends of t
 vsupply vdd 0 {vdd}
 
 * 1 pF alone
-xbuf_1pf vcm_1pf fb_1pf ibias_1pf vdd 0 punctra_cmbuf
+xbuf_1pf vcm_1pf fb_1pf ibias_1pf bias_1pf vdd vdd 0 punctra_cmbuf
 ibias_1pf ibias_1pf 0 10u
 vprobe_1pf fb_1pf vcm_1pf dc 0 ac 1
 cload_1pf vcm_1pf 0 1p
 
 * 1 pF, coil centre tap and the filter at the lowest leg
-xbuf_low vcm_low fb_low ibias_low vdd 0 punctra_cmbuf
+xbuf_low vcm_low fb_low ibias_low bias_low vdd vdd 0 punctra_cmbuf
 ibias_low ibias_low 0 10u
 vprobe_low fb_low vcm_low dc 0 ac 1
 cload_low vcm_low 0 1p
@@ -25,7 +25,7 @@ xleg_p_low leg_p_low punctra_leg length={length_low}
 xleg_n_low leg_n_low punctra_leg length={length_low}
 
 * the same at the highest leg
-xbuf_high vcm_high fb_high ibias_high vdd 0 punctra_cmbuf
+xbuf_high vcm_high fb_high ibias_high bias_high vdd vdd 0 punctra_cmbuf
 ibias_high ibias_high 0 10u
 vprobe_high fb_high vcm_high dc 0 ac 1
 cload_high vcm_high 0 1p

@@ -1,4 +1,4 @@
-# Punctra common-mode buffer: rppd divider, PMOS input quad, mirror and bias row (make layout)
+# Punctra common-mode buffer: rppd divider, PMOS input quad, mirror, bias row and enable devices (make layout)
 
 set top punctra_cmbuf
 source [file join [file dirname [info script]] common.tcl]
@@ -66,13 +66,15 @@ foreach {a b level} {4 5 0 3 6 1 2 7 2 1 8 3} {
     rect metal2 [expr {[divider_x $a] - 0.15}] [expr {$y - 0.15}] [expr {[divider_x $b] + 0.15}] [expr {$y + 0.15}]
 }
 
-# Dummies at both ends and the foot of R4 straight onto the vss ring. The kit's
-# end pads alone are under the Metal2 minimum area (M2.d), so these unused pads grow.
-foreach {i side} {0 1 9 1 0 -1 9 -1 4 -1} {
+# Dummies at both ends straight onto the vss ring. The kit's end pads alone
+# are under the Metal2 minimum area (M2.d), so these unused pads grow, and so
+# does the pad at the foot of R4, which goes to MNFOOT.
+foreach {i side} {0 1 9 1 0 -1 9 -1} {
     set x [divider_x $i]
     rect metal1 [expr {$x - 0.15}] [expr {min(36.8 * $side, 37.45 * $side)}] [expr {$x + 0.15}] [expr {max(36.8 * $side, 37.45 * $side)}]
     rect metal2 [expr {$x - 0.18}] [expr {min(36.555 * $side, 36.975 * $side)}] [expr {$x + 0.18}] [expr {max(36.555 * $side, 36.975 * $side)}]
 }
+rect metal2 [expr {[divider_x 4] - 0.18}] -36.975 [expr {[divider_x 4] + 0.18}] -36.555
 
 # feet of adjacent units that share a node: r2 (2, 3), ref (5, 6), r1 (7, 8)
 foreach {a b} {2 3 5 6 7 8} {
@@ -111,10 +113,10 @@ rect metal3 [expr {[bias_x 1] - 0.1}] [expr {$tail_y - 0.4}] [expr {$lane_tail +
 foreach j {1 5} { strip_tap [bias_x $j] $tail_y }
 via via3 $lane_tail $tail_y
 
-# MPB's drain up to the gate bar, and the bar east to the ibias port
+# MPB's drain up to the gate bar, and the bar east to the bias port
 rect metal1 [expr {$column - 0.15}] [expr {$bias_y + 1.9}] [expr {$column + 0.15}] [expr {$bias_y + 2.13}]
 rect metal2 [expr {$column + 4.0}] [expr {$bias_y + 2.12}] $east [expr {$bias_y + 2.32}]
-label_on ibias metal2 [expr {$east - 0.4}] [expr {$bias_y + 2.12}] $east [expr {$bias_y + 2.32}] 1
+label_on bias metal2 [expr {$east - 0.4}] [expr {$bias_y + 2.12}] $east [expr {$bias_y + 2.32}] 1
 
 # Input quad: fingers A A B B B B A A, tail on the even strips, MP1's drains on 1 and 7, MP2's on 3 and 5
 rect metal1 [expr {$column - 3.98}] [expr {$pair_y - 0.4}] [expr {$column - 3.6}] [expr {$pair_y + 0.4}]
@@ -179,6 +181,141 @@ label_on vcm metal4 [expr {$lane_vcm - 0.2}] [expr {$y - 0.2}] [expr {$lane_vcm 
 # vss: the mirror's ring west to the divider's ring
 rect metal1 5.14 [expr {$mirror_y - 0.25}] [expr {$column - 3.19}] [expr {$mirror_y + 0.25}]
 label_on vss metal1 6.0 [expr {$mirror_y - 0.25}] 6.4 [expr {$mirror_y + 0.25}] 1
+
+# Enable row above the bias row: the inverter and MPUP drawn as in the
+# driver (no rings, taps under the rails), then the two halves of the bias
+# switch in their own rings
+set row_x 6.0
+set row_y -7.6
+set gap_y [expr {$row_y + 2.0}]
+set row_top [expr {$row_y + 5.2}]
+set switch_y -5.0
+set lane_en 10.0
+set en_y -0.6
+set en_b_y -1.4
+set ibias_y -4.4
+set bias_line_y -5.6
+set bias_drop_x 21.0
+
+set small {w 0.3 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
+set small_n [generate sg13_lv_nmos {*}$small topc 1 botc 0]
+set small_p [generate sg13_lv_pmos {*}$small topc 0 botc 1]
+set switch_n [generate sg13_lv_nmos w 2 l 0.13 nf 4 guard 1 conn_gates 1 topc 1 botc 1]
+set switch_p [generate sg13_lv_pmos w 2 l 0.3 nf 2 guard 1 conn_gates 1 topc 1 botc 1]
+
+# inverter at inv_x, MPUP at up_x; strips 0.255 um from the gate
+set yn [expr {$row_y + 0.9}]
+set yp [expr {$row_y + 2.8}]
+set gate_n [expr {$yn + 0.37}]
+set gate_p [expr {$yp - 0.37}]
+set inv_x [expr {$row_x + 0.9}]
+set inv_riser [expr {$inv_x + 0.755}]
+set up_x [expr {$inv_riser + 0.93}]
+set up_riser [expr {$up_x + 0.755}]
+set row_east [expr {$up_riser + 0.6}]
+place $small_n $inv_x [expr {$yn + 0.095}]
+place $small_p $inv_x [expr {$yp - 0.095}]
+place $small_p $up_x [expr {$yp - 0.095}]
+
+# sources to the rails, drains east to the risers
+rect metal1 [expr {$inv_x - 0.385}] [expr {$row_y + 0.2}] [expr {$inv_x - 0.125}] $yn
+foreach x [list $inv_x $up_x] {
+    rect metal1 [expr {$x - 0.385}] $yp [expr {$x - 0.125}] [expr {$row_top - 0.4}]
+}
+rect metal1 [expr {$inv_x + 0.255}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yn + 0.08}]
+rect metal1 [expr {$inv_x + 0.255}] [expr {$yp - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+rect metal1 [expr {$inv_riser - 0.13}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+rect metal1 [expr {$up_x + 0.255}] [expr {$yp - 0.08}] [expr {$up_riser + 0.13}] [expr {$yp + 0.08}]
+rect metal1 [expr {$up_riser - 0.13}] [expr {$gap_y - 0.25}] [expr {$up_riser + 0.13}] [expr {$yp + 0.08}]
+
+# en on Metal2 along the gap to both gate lines
+rect metal1 [expr {$inv_x - 0.13}] $gate_n [expr {$inv_x + 0.13}] $gate_p
+rect metal1 [expr {$up_x - 0.13}] [expr {$gap_y - 0.16}] [expr {$up_x + 0.13}] $gate_p
+rect metal2 [expr {$inv_x - 0.15}] [expr {$gap_y - 0.15}] [expr {$up_x + 0.15}] [expr {$gap_y + 0.15}]
+via via1 $inv_x $gap_y
+via via1 $up_x $gap_y
+
+# rails: vss over a substrate tap, joined to the divider's ring and the
+# switch's ring, and vdd over an n-well tap, fed from the vdd lane
+rect psubdiff [expr {$row_x + 0.15}] [expr {$row_y + 0.04}] [expr {$row_east - 0.15}] [expr {$row_y + 0.36}]
+rect psubdiffcont [expr {$row_x + 0.25}] [expr {$row_y + 0.12}] [expr {$row_east - 0.25}] [expr {$row_y + 0.28}]
+rect metal1 5.14 $row_y [expr {$row_east + 1.2}] [expr {$row_y + 0.4}]
+set tap_y [expr {$row_top - 0.4}]
+rect nwell $row_x [expr {$row_y + 2.25}] $row_east $row_top
+rect nsubdiff [expr {$row_x + 0.3}] [expr {$tap_y - 0.16}] [expr {$row_east - 0.3}] [expr {$tap_y + 0.16}]
+rect nsubdiffcont [expr {$row_x + 0.4}] [expr {$tap_y - 0.08}] [expr {$row_east - 0.4}] [expr {$tap_y + 0.08}]
+rect metal1 $row_x [expr {$row_top - 0.8}] $row_east $row_top
+rect metal4 [expr {$lane_vdd - 0.2}] [expr {$bias_y - 1.5}] [expr {$lane_vdd + 0.2}] [expr {$tap_y + 0.22}]
+drop $lane_vdd $tap_y 1 4
+
+# Bias switch: MNSW and MPSW side by side, ibias on the outer and centre
+# strips, bias on the others
+set switch_n_x [expr {$row_east + 0.8 + 1.71}]
+set switch_p_x [expr {$switch_n_x + 1.71 + 0.8 + 1.65}]
+place $switch_n $switch_n_x $switch_y
+place $switch_p $switch_p_x $switch_y
+rect metal1 [expr {$switch_n_x - 1.61}] $row_y [expr {$switch_n_x - 0.6}] [expr {$switch_y - 1.51}]
+rect metal1 [expr {$switch_p_x - 0.13}] [expr {$bias_y + 2.55}] [expr {$switch_p_x + 0.13}] [expr {$switch_y - 1.51}]
+
+rect metal3 [expr {$switch_n_x - 1.22}] [expr {$ibias_y - 0.2}] $east [expr {$ibias_y + 0.2}]
+foreach j {0 2 4} { via via2 [expr {$switch_n_x + 0.51 * ($j - 2)}] $ibias_y }
+foreach j {0 2} { via via2 [expr {$switch_p_x + 0.68 * ($j - 1)}] $ibias_y }
+label_on ibias metal3 [expr {$east - 0.4}] [expr {$ibias_y - 0.2}] $east [expr {$ibias_y + 0.2}] 1
+
+rect metal3 [expr {$up_riser - 0.2}] [expr {$bias_line_y - 0.2}] [expr {$bias_drop_x + 0.2}] [expr {$bias_line_y + 0.2}]
+foreach j {1 3} { via via2 [expr {$switch_n_x + 0.51 * ($j - 2)}] $bias_line_y }
+via via2 $switch_p_x $bias_line_y
+rect metal2 [expr {$up_riser - 0.15}] [expr {$bias_line_y - 0.25}] [expr {$up_riser + 0.15}] [expr {$bias_line_y + 0.25}]
+via via1 $up_riser $bias_line_y
+via via2 $up_riser $bias_line_y
+rect metal2 [expr {$bias_drop_x - 0.15}] [expr {$bias_y + 2.12}] [expr {$bias_drop_x + 0.15}] [expr {$bias_line_y + 0.15}]
+via via2 $bias_drop_x $bias_line_y
+
+# en along the top to MNSW's gate bar, the row and its lane; en_b from the
+# inverter's riser to MPSW's gate bar. Each gate bar is widened up over the
+# generator's via stubs, against M2.b notches beside the riser.
+rect metal3 [expr {$up_x - 0.45}] [expr {$en_y - 0.2}] $east [expr {$en_y + 0.2}]
+label_on en metal3 [expr {$east - 0.4}] [expr {$en_y - 0.2}] $east [expr {$en_y + 0.2}] 1
+rect metal2 [expr {$up_x - 0.45}] [expr {$gap_y + 0.1}] [expr {$up_x - 0.15}] [expr {$en_y + 0.15}]
+via via2 [expr {$up_x - 0.3}] $en_y
+rect metal2 [expr {$switch_n_x - 1.02}] [expr {$switch_y + 1.12}] [expr {$switch_n_x + 1.02}] [expr {$switch_y + 1.6}]
+rect metal2 [expr {$switch_n_x - 0.15}] [expr {$switch_y + 1.22}] [expr {$switch_n_x + 0.15}] [expr {$en_y + 0.15}]
+via via2 $switch_n_x $en_y
+via via3 $lane_en $en_y
+
+rect metal2 [expr {$inv_riser - 0.15}] [expr {$yp - 0.3}] [expr {$inv_riser + 0.15}] [expr {$en_b_y + 0.15}]
+via via1 $inv_riser [expr {$yp - 0.15}]
+via via2 $inv_riser $en_b_y
+rect metal3 [expr {$inv_riser - 0.2}] [expr {$en_b_y - 0.2}] [expr {$switch_p_x + 0.2}] [expr {$en_b_y + 0.2}]
+rect metal2 [expr {$switch_p_x - 0.68}] [expr {$switch_y + 1.12}] [expr {$switch_p_x + 0.68}] [expr {$switch_y + 1.6}]
+rect metal2 [expr {$switch_p_x - 0.15}] [expr {$switch_y + 1.22}] [expr {$switch_p_x + 0.15}] [expr {$en_b_y + 0.15}]
+via via2 $switch_p_x $en_b_y
+label_on en_b metal3 [expr {$inv_riser - 0.2}] [expr {$en_b_y - 0.2}] [expr {$inv_riser + 0.2}] [expr {$en_b_y + 0.2}]
+
+# MNFOOT east of the divider's foot: drains to R4, sources to vss, gate
+# from the en lane
+set foot_x 7.8
+set foot_y -36.0
+place $switch_n $foot_x $foot_y
+rect metal1 5.14 [expr {$foot_y - 0.25}] [expr {$foot_x - 1.45}] [expr {$foot_y + 0.25}]
+rect metal1 [expr {$foot_x - 1.5}] [expr {$foot_y - 0.5}] [expr {$foot_x - 1.0}] [expr {$foot_y + 0.5}]
+rect metal1 [expr {$foot_x + 1.0}] [expr {$foot_y - 0.5}] [expr {$foot_x + 1.5}] [expr {$foot_y + 0.5}]
+set y [expr {$foot_y + 0.5}]
+rect metal3 [expr {$foot_x - 1.22}] [expr {$y - 0.2}] [expr {$foot_x + 1.22}] [expr {$y + 0.2}]
+foreach j {0 2 4} { via via2 [expr {$foot_x + 0.51 * ($j - 2)}] $y }
+
+set y [expr {$foot_y - 0.5}]
+set x [divider_x 4]
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$foot_x + 0.71}] [expr {$y + 0.2}]
+rect metal3 [expr {$x - 0.2}] -36.965 [expr {$x + 0.2}] [expr {$y + 0.2}]
+via via2 $x -36.765
+foreach j {1 3} { via via2 [expr {$foot_x + 0.51 * ($j - 2)}] $y }
+label_on foot metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+
+set y [expr {$foot_y + 1.22}]
+rect metal2 [expr {$foot_x + 0.9}] [expr {$y - 0.1}] [expr {$lane_en + 0.22}] [expr {$y + 0.1}]
+drop $lane_en $y 2 4
+rect metal4 [expr {$lane_en - 0.2}] [expr {$y - 0.22}] [expr {$lane_en + 0.2}] [expr {$en_y + 0.2}]
 
 set gds [file join $out punctra_cmbuf.gds]
 gds write $gds
