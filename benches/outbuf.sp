@@ -1,9 +1,9 @@
 Punctra OUTBUF gain, input capacitance and current source headroom
 vsupply vdd 0 {vdd}
 
-* Bias diode, the same unit as CMBUF's, fed by the 10 uA sink
-xdiode ibias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-ibias ibias 0 10u
+* Bias line: the same diode unit as CMBUF's, fed by the 10 uA sink
+xdiode bias bias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+ibias bias 0 10u
 
 * 4 MHz tone at VDD/4 through the leg resistance
 vcm vcm 0 {vdd/4}
@@ -11,7 +11,7 @@ vtone src vcm dc 0 ac 1 sin(0 20m 4meg)
 rsource src in 20k
 
 vsense vdd vdd_buffer dc 0
-xdut in out ibias vdd_buffer 0 punctra_outbuf
+xdut in out bias vdd vdd_buffer 0 punctra_outbuf
 cload out 0 1p
 
 .control

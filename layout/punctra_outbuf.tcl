@@ -1,4 +1,4 @@
-# Punctra output follower: PMOS follower and its current source (make layout)
+# Punctra output follower: PMOS follower, its current source and the standby pull-down (make layout)
 
 set top punctra_outbuf
 source [file join [file dirname [info script]] common.tcl]
@@ -6,9 +6,11 @@ source [file join [file dirname [info script]] common.tcl]
 load punctra_outbuf
 
 # Geometry in um: both devices on one centre line, the follower low, the
-# current source high, their n-wells 2 um apart (different nets)
+# current source high, their n-wells 2 um apart (different nets). The
+# enable strip stands east of them from strip_x.
 set xc 4.0
-set width 8.0
+set strip_x 8.0
+set width [expr {$strip_x + 3.94}]
 set follower_y 4.3
 set source_y 12.9
 set height 16.3
@@ -87,6 +89,60 @@ foreach x {-2.0 0.0 2.0} {
     rect metal1 [expr {$xc + $x - 0.13}] [expr {$source_y + 2.59}] [expr {$xc + $x + 0.13}] $rail
 }
 label_on vdd metal1 0.0 [expr {$height - 0.4}] 0.4 $height 1
+
+# Enable strip, drawn as the driver's rows: vss rail, NMOS row, gap,
+# PMOS row in an n-well, local vdd rail. The inverter's output crosses the
+# gap to MNPD's gate, en comes in on Metal3 and MNPD's drain rises on Metal2
+# to the out strap.
+set small {w 0.3 l 0.13 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
+set yn 0.9
+set yp 2.8
+set gap_y 2.0
+set gate_n [expr {$yn + 0.37}]
+set gate_p [expr {$yp - 0.37}]
+set inv_x [expr {$strip_x + 0.9}]
+set inv_riser [expr {$inv_x + 0.755}]
+set down_x [expr {$inv_riser + 0.93}]
+set down_riser [expr {$down_x + 0.755}]
+set small_n [generate sg13_lv_nmos {*}$small topc 1 botc 0]
+place $small_n $inv_x [expr {$yn + 0.095}]
+place [generate sg13_lv_pmos {*}$small topc 0 botc 1] $inv_x [expr {$yp - 0.095}]
+place $small_n $down_x [expr {$yn + 0.095}]
+
+# sources to the rails, drains east to the risers
+foreach x [list $inv_x $down_x] {
+    rect metal1 [expr {$x - 0.385}] 0.2 [expr {$x - 0.125}] $yn
+}
+rect metal1 [expr {$inv_x - 0.385}] $yp [expr {$inv_x - 0.125}] 4.8
+rect metal1 [expr {$inv_x + 0.255}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yn + 0.08}]
+rect metal1 [expr {$inv_x + 0.255}] [expr {$yp - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+rect metal1 [expr {$inv_riser - 0.13}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+rect metal1 [expr {$down_x + 0.255}] [expr {$yn - 0.08}] [expr {$down_riser + 0.13}] [expr {$yn + 0.08}]
+rect metal1 [expr {$down_riser - 0.13}] [expr {$yn - 0.25}] [expr {$down_riser + 0.13}] [expr {$yn + 0.25}]
+
+# gate lines: en to the inverter, en_b across the gap to MNPD
+rect metal1 [expr {$inv_x - 0.13}] $gate_n [expr {$inv_x + 0.13}] $gate_p
+rect metal1 [expr {$inv_riser - 0.13}] [expr {$gap_y - 0.13}] [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]
+rect metal1 [expr {$down_x - 0.13}] $gate_n [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]
+label_on en_b metal1 [expr {$down_x - 0.13}] [expr {$gap_y - 0.13}] [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]
+rect metal2 [expr {$inv_x - 0.15}] [expr {$gap_y - 0.25}] [expr {$inv_x + 0.15}] [expr {$gap_y + 0.25}]
+via via1 $inv_x $gap_y
+via via2 $inv_x $gap_y
+rect metal3 [expr {$inv_x - 0.15}] [expr {$gap_y - 0.15}] $width [expr {$gap_y + 0.15}]
+label_on en metal3 [expr {$width - 0.3}] [expr {$gap_y - 0.15}] $width [expr {$gap_y + 0.15}] 1
+
+# MNPD's drain up to the out strap
+rect metal2 [expr {$down_riser - 0.15}] [expr {$yn - 0.25}] [expr {$down_riser + 0.15}] [expr {$out_bottom + 0.15}]
+via via1 $down_riser $yn
+via via2 $down_riser $out_bottom
+
+# n-well with its tap under a local vdd rail, which rises to the top rail
+set inner [expr {$width - 0.3}]
+rect nwell $strip_x 2.25 $width 5.2
+rect nsubdiff [expr {$strip_x + 0.3}] 4.64 $inner 4.96
+rect nsubdiffcont [expr {$strip_x + 0.4}] 4.72 [expr {$inner - 0.1}] 4.88
+rect metal1 $strip_x 4.4 $width 5.2
+rect metal1 [expr {$width - 0.4}] 5.2 $width $height
 
 gds write [file join $out punctra_outbuf.gds]
 puts "wrote [file join $out punctra_outbuf.gds]"
