@@ -10,7 +10,7 @@ Punctra output noise estimate, one phase held on
 * the deck adds from the leg and the switch of the same netlist.
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
-xbias vcm vcm ibias vdd 0 punctra_cmbuf
+xbias vcm vcm ibias bias vdd vdd 0 punctra_cmbuf
 
 * coil legs with their resistance, centre tap on vcm
 vin inp_src vcm dc 0 ac 1
@@ -24,8 +24,8 @@ vhigh high 0 {vdd}
 xtrim inp inn a b 0 high high high 0 vdd 0 punctra_rtrim
 xcore a b 0 vdd vdd vdd vdd 0 punctra_core
 xwires a b 0 vdd vdd vdd 0 0 0 0 outp outn 0 punctra_wires
-xoutp a outp ibias vdd 0 punctra_outbuf
-xoutn b outn ibias vdd 0 punctra_outbuf
+xoutp a outp bias vdd vdd 0 punctra_outbuf
+xoutn b outn bias vdd vdd 0 punctra_outbuf
 coutp outp 0 1p
 coutn outn 0 1p
 .include $ROOT/spice/punctra_wires.spice

@@ -33,9 +33,21 @@ proc replaced {text old new} {
     return [string map [list $old $new] $text]
 }
 
-# Followers: their input capacitance at 4 MHz on a and b, outputs held
-set followers [replaced $top "xoutp a outp ibias vdd vss punctra_outbuf" "cinp a vss $cin\nroutp outp vss 1meg"]
-set followers [replaced $followers "xoutn b outn ibias vdd vss punctra_outbuf" "cinn b vss $cin\nroutn outn vss 1meg"]
+# One instance line of CELL named NAME, whatever its nets
+proc replaced_instance {text name cell new} {
+    set pattern "(?n)^[string map {. \\.} $name]\\s\[^\n\]*\\s$cell\\s*\$"
+    set count [regexp -all -- $pattern $text]
+    if {$count != 1} {
+        error "substitution: found $count instances $name of $cell in the netlist, expected 1"
+    }
+    regsub -- $pattern $text [string map {\\ \\\\ & \\&} $new] text
+    return $text
+}
+
+# Followers: their input capacitance at 4 MHz on a and b, outputs held.
+# Bias and enable nets are left to the top level.
+set followers [replaced_instance $top xoutp punctra_outbuf "cinp a vss $cin\nroutp outp vss 1meg"]
+set followers [replaced_instance $followers xoutn punctra_outbuf "cinn b vss $cin\nroutn outn vss 1meg"]
 
 # Legs: one resistor each, at the code's resistance from the block run
 set legs [replaced $top "xrtrim inp inn a b trim4 trim3 trim2 trim1 trim0 vdd vss punctra_rtrim" \

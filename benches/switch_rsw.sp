@@ -27,12 +27,12 @@ vcpa ap 0 dc {vcm} ac 1
 vcpb bp 0 dc {vcm} ac 1 180
 vleg leg 0 {vcm}
 vtrim high 0 {vdd}
-ibias pbias 0 10u
-xbias vcmx vcmx pbias vdd 0 punctra_cmbuf
+ibias ibias 0 10u
+xbias vcmx vcmx ibias pbias vdd vdd 0 punctra_cmbuf
 xtrim leg leg ap bp 0 high high 0 0 vdd 0 punctra_rtrim
 xcp ap bp vdd vdd vdd vdd vdd 0 punctra_core
-xoutp ap outp pbias vdd 0 punctra_outbuf
-xoutn bp outn pbias vdd 0 punctra_outbuf
+xoutp ap outp pbias vdd vdd 0 punctra_outbuf
+xoutn bp outn pbias vdd vdd 0 punctra_outbuf
 coutp outp 0 1p
 coutn outn 0 1p
 xwires ap bp vdd vdd vdd vdd 0 0 0 0 outp outn 0 punctra_wires
@@ -42,8 +42,8 @@ xwires ap bp vdd vdd vdd vdd 0 0 0 0 outp outn 0 punctra_wires
 vcna an 0 dc {vcm} ac 1
 vcnb bn 0 dc {vcm} ac 1 180
 xcn an bn vdd vdd vdd vdd vdd 0 punctra_core
-xoutpn an outpn pbias vdd 0 punctra_outbuf
-xoutnn bn outnn pbias vdd 0 punctra_outbuf
+xoutpn an outpn pbias vdd vdd 0 punctra_outbuf
+xoutnn bn outnn pbias vdd vdd 0 punctra_outbuf
 coutpn outpn 0 1p
 coutnn outnn 0 1p
 xwiresn an bn vdd vdd vdd vdd 0 0 0 0 outpn outnn 0 punctra_wires
