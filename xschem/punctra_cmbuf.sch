@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l58 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l59 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {pulls the internal line to vdd in standby. Minimum, because it only holds the line against the switch's leakage, and off it leaks a few nA into the 10 uA} 1290 -20 0 0 0.25 0.25 {}
+T {pulls the internal line to vdd in standby. Minimum, because it only holds the line against the switch's leakage, and off it leaks about 2 nA into the 10 uA at ff 105 C} 1290 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 150 0 0 {name=MPINV l=0.13u w=0.3u ng=1 model=sg13_lv_pmos spiceprefix=X
 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"}

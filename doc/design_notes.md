@@ -108,6 +108,12 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Merged extraction.** Magic keeps every finger as a device, which would have added 120 switch fingers of the trim array and 10 follower fingers to every whole-filter run. layout/extract_merged.tcl (make extract) extracts each leaf flat with all of Magic's capacitance and writes each transistor as one device: the fingers that share model, length, gate, bulk and both nets become one device of the summed width with ng fingers, and each finger's junction area and perimeter is added on the side of the net it touches. Width is summed rather than copied with m, because copies made with m share one mismatch draw. Magic's own `ext2spice merge aggressive` was tried first and writes M=n with the junctions of one finger, which left the switches' junctions 10% short of the schematic's. On the core the merged netlist reads 3.5 fF less Cp than the finger-by-finger one (135.4 against 139.0 fF in switch_rsw at typ, `signoff sim` of a trial configuration with the core's extracted key, 2026-12-23), because the kit's model treats one device of eight fingers differently from eight one-finger devices, and it halves the CPU time of the whole-filter runs (filter_tone at typ 124 s against 204 s, the same trial and the configuration of the day).
 
+**Bias switch in narrow fingers.** The bias switch of CMBUF was first sized in a scratch run with one 8 um NMOS finger, which dropped 23 mV at 10 uA at ss, −40 C and 1.08 V. There the pin sits near 0.5 V, both halves of the switch are close to their threshold, and the PMOS half carries almost nothing. Drawn as four 2 um fingers (MNSW shares its cell with the divider's foot switch), the same width dropped 37 mV, because the model gives narrow fingers a higher threshold. A wider switch drops less but leaks more into the pin's sink in standby. For 8 um in one, two or four fingers the drop times the leakage at ff, 105 C stays near 1.2 nA·V (37 mV and 34 nA for four fingers, scratch ngspice runs of the switch alone, 2026-12-24), so we kept four fingers. The switch stays under 15 kΩ over the whole pin range from 0 to 1.08 V at slow_cold. Note that the lv NMOS leaks least at minimum length at ff, 105 C (3.7 nA/um at 0.13 um against 25 nA/um at 0.5 um), so every enable NMOS has minimum length. The PMOS half has 0.3 um, where the PMOS leaks 1.2 nA/um against 8.2 nA/um at 0.13 um.
+
+**Gate bars of the bias switch.** The first layout of the switch took en and en_b up from the middle of each Metal2 gate bar with a 0.3 um strap. The generator draws short Metal2 via stubs on top of the bar, and the kit's deck found four M2.b notches between them and the strap. Each bar now widens over its stubs before the strap rises.
+
+**Standby current of the leaves.** With en low, the 10 uA sink on the pin and 1.32 V at ff and 105 C, the extracted CMBUF draws 79 nA, of which 38 nA leak through the open bias switch into the sink and about 34 nA through the divider's foot switch, and each extracted OUTBUF draws 6.8 nA, mostly the leakage of its current source into the pull-down (scratch ngspice runs on the merged extractions, 2026-12-24). At ff and −40 C the same figures are 0.29 and 0.04 nA. With en high the foot switch raises vcm by 0.23 mV at slow_cold, and OUTBUF's gain and input capacitance at typ move by less than 0.001 dB and 0.002 fF against the leaf without the enable devices.
+
 ## Assembled macro
 
 **Floorplan.** The core stays as drawn, with its port mouth on the macro's axis, and every other block stands in one column west of it (layout/punctra.tcl). The trim array is placed upside down, so that a lies above b as in the core, and its a and b ends sit 0.96 um either side of the axis. Both run 24 um to the core and jog to the core's own ports, and the two followers, mirrored about the axis, tap them on the way. The four drivers stand in a staircase below, each 8 um east of and 8.8 um below the one before, and each phd line climbs to the core 0.8 um closer to it than the line above. A line's length is the height of its riser plus its two runs east, which the staircase makes the same for all four, 68.1 um. The phase generator's block sits below the drivers with its phase pins on its north edge under each driver. vdd and vss run as a ring (vss inside) on TopMetal1 up the sides and TopMetal2 across, Metal5 buses above and below the trim array feed the small blocks, and TopMetal1 straps join the block's own ring.
