@@ -164,7 +164,7 @@ We checked the reading three ways in tests/tcl/model.test. With every switch ope
 
 **Derate and skew.** The slacks include the 5% derate. The phase arrivals are read without it, because the derate scales the whole 700 ps of each path at slow, the clock tree shared by all four included, and a late fall against an early rise then reads about 72 ps of skew. The model takes the arrivals without derate.
 
-**Block for the macro.** `make phasegen-block`, which `make layout` calls, runs the stock flow with the configuration of the logic_flow bench in build/phasegen/flow. It runs on one core as the bench does, and both give the same routed DEF. The rule copies the flow's 6_final.gds to build/layout/punctra_phasegen.gds (top cell punctra_phasegen, every standard cell merged in, pins on datatype 2 with their labels) and writes build/phasegen/punctra_phasegen_routed.spice from 6_final.v with spice/phasegen_cells.tcl. That subcircuit has the ports clk4 rst_n ph0 ph1 ph2 ph3 vdd vss on the kit's sg13g2_stdcell subcircuits, and the fill cells are left out because they hold no devices. The flow takes 41 to 54 s of wall time on one core (logic_flow and `make routed-delays`, 2026-12-23), and a clean clone's `make -j4 all` on two cores took 45 s, the flow included.
+**Block for the macro.** `make phasegen-block`, which `make layout` calls, runs the stock flow with the configuration of the logic_flow bench in build/phasegen/flow. It runs on one core as the bench does, and both give the same routed DEF. The rule copies the flow's 6_final.gds to build/layout/punctra_phasegen.gds (top cell punctra_phasegen, every standard cell merged in, pins on datatype 2 with their labels) and writes build/phasegen/punctra_phasegen_routed.spice from 6_final.v with spice/phasegen_cells.tcl. That subcircuit has the ports clk4 rst_n en ph0 ph1 ph2 ph3 vdd vss on the kit's sg13g2_stdcell subcircuits, and the fill cells are left out because they hold no devices. The flow takes 41 to 54 s of wall time on one core (logic_flow and `make routed-delays`, 2026-12-23), and a clean clone's `make -j4 all` on two cores took 45 s, the flow included.
 
 The die is 130 by 130 um with the core from 17.5 to 112.5 um in both directions. flow/punctra_phasegen/io.tcl places the pins through the flow's IO_CONSTRAINTS, each on the routing track nearest to the place that the macro asks for, so every centre below is within 0.2 um of it. The phases' labels read ph0 to ph3 in build/layout (see the note on bus labels below).
 
@@ -176,6 +176,7 @@ The die is 130 by 130 um with the core from 17.5 to 112.5 um in both directions.
 | ph3 | Metal2 | north | (119.04, 129.64) | 118.94 to 119.14, 129.28 to 130.00 |
 | clk4 | Metal3 | west | (0.36, 70.14) | 0.00 to 0.72, 70.04 to 70.24 |
 | rst_n | Metal3 | west | (0.36, 60.06) | 0.00 to 0.72, 59.96 to 60.16 |
+| en | Metal3 | west | (0.36, 49.98) | 0.00 to 0.72, 49.88 to 50.08 |
 
 The supplies run as the platform's ring, VDD outside and VSS inside, with TopMetal1 for the vertical segments and TopMetal2 for the horizontal ones, and with stripes across the block that end on the outer ring. Every shape below is a pin of its net in the GDS (x range, then y range, in um).
 
@@ -208,6 +209,29 @@ The block alone passes the kit's DRC deck and LVS under signoff (180 devices and
     gds write phasegen_wrap.gds
 
 The other ports are labelled the same way on their pin rectangles, and vdd and vss on metal6 (TopMetal1) over the west segments of their rings. Magic was not tried without `gds readonly true`, which keeps the standard cells' GDS layers as they are.
+
+**Clock gate and enable.** en low stops clk4 in the kit's clock gate sg13g2_slgcp_1, which the RTL instantiates on the clk4 port itself, and clears the ring through the registers' asynchronous clear (rst_n and en). In the routed netlist the clk4 port drives only the gate's CLK pin, and the clock tree (three sg13g2_buf_4) sits behind the gate, where it is stopped too. CTS needed no setting for that. en gets an input buffer like rst_n, and the SDC times both against clk4, so STA checks the gate's enable as a clock-gating check and the release of the clear as a recovery check (39.66 and 39.69 ns of setup slack at slow in a scratch OpenROAD report on the routed block of commit 3f8bab3). Yosys reads the kit's Liberty as black boxes before the RTL, so the gate stays the kit's cell in the synthesised netlist, and make refuses a netlist without it. Icarus takes the kit's cell models as library files in every compile.
+
+**Routed arrivals with the clock gate.** The gate sits ahead of the clock tree, so every phase arrival grew by about 160 ps at slow and 70 ps at fast, and logic_flow missed its drift row at 163.66 ps (a scratch run of flow/logic_flow.tcl on the working tree before commit 3f8bab3, 2026-12-24). `make routed-delays` wrote model/routed_delays.params again, and `signoff sim signoff/punctra.toml logic_flow --corner typ` then met every row with 0 ps of drift, a skew of 3.59 ps at slow and 2.82 ps at fast, and hold slack of 0.45 ns at slow and 0.19 ns at fast (commit 3f8bab3). The model benches that read the file were not run again.
+
+**Standby current of the phase generator.** The d_cosim benches draw nothing for the phase generator, so we measured its supply current alone with scratch ngspice decks on its cell netlists and the kit's cell SPICE, outside the repository (2026-12-24, commit 3f8bab3). Each run lets the ring run, pulls en low at 300 ns and averages i(vdd) from 510 to 1510 ns, with clk4 at 20 MHz or stopped low. "Without gate" is a scratch copy with clk4 straight to the registers and en still clearing them (tests/faults/clock_gate_left_out.patch), synthesised with the same Yosys script and routed with the same flow. Currents are in nA.
+
+| Netlist | Corner | 20 MHz, gate | Stopped, gate | 20 MHz, without gate | Stopped, without gate |
+|---|---|---|---|---|---|
+| synthesised | tt, 27 C, 1.2 V | 234 | 2.8 | 1255 | 2.3 |
+| synthesised | ss, −40 C, 1.08 V | 197 | 0.41 | 1092 | 0.32 |
+| synthesised | ss, 105 C, 1.08 V | 202 | 5.1 | 1089 | 4.2 |
+| synthesised | ff, −40 C, 1.32 V | 288 | 4.7 | 1543 | 3.8 |
+| synthesised | ff, 105 C, 1.32 V | 546 | 225 | 1886 | 191 |
+| routed | tt, 27 C, 1.2 V | 239 | 7.0 | 3420 | 6.4 |
+| routed | ss, −40 C, 1.08 V | 197 | 0.58 | 2999 | 0.49 |
+| routed | ff, 105 C, 1.32 V | 1036 | 715 | 4785 | 680 |
+
+With clk4 stopped high the synthesised netlists draw within 9 nA of the stopped-low figures. The routed netlists carry no wiring capacitance. With the gate, the 0.2 to 0.32 uA that clk4 adds at 20 MHz is the gate's own clock inverters and latch, which still toggle. Without the gate the synthesised netlist alone draws 1.09 to 1.89 uA at 20 MHz, so the planted fault breaks a 1 uA standby row on the whole filter at every corner, but only by 9% at the slow corners. Scaled to 16 MHz it would draw about 0.87 uA there, so the standby row must run clk4 at 20 MHz.
+
+The routed block misses the target on its own at ff, 105 C and 1.32 V: 1.04 uA with clk4 running and 0.72 uA with it stopped, against 1 uA for the whole macro. The difference to the synthesised netlist (0.49 uA stopped) is the leakage of the cells that the flow adds, the four sg13g2_buf_8 port buffers, the three clock buffers, the two input buffers and the upsized logic cells. A standby bench that includes the synthesised netlist, as benches/idd.sp does, would not see it. No fix has been made yet.
+
+**Specify paths in Icarus.** The kit's cell models make Icarus 13 print "sorry: ifnone with an edge-sensitive path is not supported" 68 times. The compile still succeeds and the models carry zero delays, so make and the benches send Icarus's messages to a log and show it only when the compile fails.
 
 **Reset in the reset test.** The clock runs from time 0, but reset is asserted before the first rising edge. Had the clock ticked first, the next-state logic would have turned x into 0001, and a bit left out of the reset would have held a known value, so the planted case would go uncaught.
 
