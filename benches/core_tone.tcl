@@ -51,7 +51,7 @@ vrst rstsrc 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 200e-12}] {vdd})
 rrst rstsrc rst_n 50
 
 * phase generator and drivers, as in the filter
-xgen clk4 rst_n ph0 ph1 ph2 ph3 vdd 0 punctra_phasegen
+xgen clk4 rst_n vdd ph0 ph1 ph2 ph3 vdd 0 punctra_phasegen
 xdrv0 ph0 phd0 vdd 0 punctra_predrv
 xdrv1 ph1 phd1 vdd 0 punctra_predrv
 xdrv2 ph2 phd2 vdd 0 punctra_predrv

@@ -10,6 +10,7 @@ vclk clksrc 0 pulse(0 {vdd} 4.9n 200p 200p {period/2-200p} {period})
 rclk clksrc clk4 50
 vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd})
 rrst rstsrc rst_n 50
+ven en 0 {vdd}
 
 * typical trim code 14; the current does not depend on it
 vtrim4 trim4 0 0
@@ -19,7 +20,7 @@ vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
 ibias ibias 0 10u
 xcoil inp inn vcm punctra_coil a1=0.05 f1=4meg
-xdut inp inn outp outn vcm clk4 rst_n trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
+xdut inp inn outp outn vcm clk4 rst_n en trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
 cloadp outp 0 1p
 cloadn outn 0 1p
 .ic v(xdut.xcore.top0)={vdd/4} v(xdut.xcore.top1)={vdd/4} v(xdut.xcore.top2)={vdd/4} v(xdut.xcore.top3)={vdd/4}

@@ -16,7 +16,7 @@ vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd})
 rrst rst_src rst_n 50
 
 * phase path
-xgen clk4 rst_n p0 p1 p2 p3 vdd 0 punctra_phasegen
+xgen clk4 rst_n vdd p0 p1 p2 p3 vdd 0 punctra_phasegen
 xdrv0 p0 phd0 vdd 0 punctra_predrv
 xdrv1 p1 phd1 vdd 0 punctra_predrv
 xdrv2 p2 phd2 vdd 0 punctra_predrv

@@ -27,7 +27,7 @@ set hold 15e-6
 set trimmed [punctra::block_parameters trim $::wholefilter::trim_temp $::wholefilter::trim_vdd]
 set code [dict get [wholefilter::trim $trimmed] code]
 
-# Trim pins strapped to the rails, so they ramp with the supply
+# Trim pins and en strapped to the rails, so they ramp with the supply
 set pins {}
 for {set bit 4} {$bit >= 0} {incr bit -1} {
     lappend pins [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
@@ -49,7 +49,7 @@ vrst rstsrc 0 pwl(0 0 $release 0 [expr {$release + 200e-12}] {vdd})
 rrst rstsrc rst_n 50
 ibias ibias 0 10u
 xcoil inp inn vcm punctra_coil a1=$::wholefilter::amplitude f1=$f0
-xdut inp inn outp outn vcm clk4 rst_n [join $pins] ibias vdd 0 punctra
+xdut inp inn outp outn vcm clk4 rst_n vdd [join $pins] ibias vdd 0 punctra
 cloadp outp 0 1p
 cloadn outn 0 1p
 

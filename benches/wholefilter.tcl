@@ -25,6 +25,13 @@ namespace eval ::wholefilter {
     variable netlist ""
     variable top ""
 
+    # Source of en in the tone decks; the wake-up bench gives a waveform
+    variable enable "{vdd}"
+
+    # Capacitors at their steady state, or with them and vcm at vss as a
+    # long standby leaves them
+    variable discharged 0
+
     # The macro's extraction holds the top level and the phase generator in
     # transistors, and its block runs take the leaves from their own netlist
     variable macro 0
@@ -167,6 +174,8 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     variable reset_release
     variable netlist
     variable top
+    variable enable
+    variable discharged
     set cells [expr {$netlist eq "" ? [::punctra::env NETLIST] : $netlist}]
     set f0 [centre $f0]
     set clock_period [expr {1.0 / (4.0 * $f0)}]
@@ -192,6 +201,12 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
     foreach k {0 1 2 3} value $start {
         append ic " v(xdut.xcore.top$k)=\{vdd/4+$value\}"
     }
+    if {$discharged} {
+        set ic " v(vcm)=0"
+        foreach k {0 1 2 3} {
+            append ic " v(xdut.xcore.top$k)=0"
+        }
+    }
 
     set trim {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -211,10 +226,11 @@ vclk clksrc 0 pulse(0 {vdd} [expr {$first_edge - 100e-12}] 200p 200p [expr {$clo
 rclk clksrc clk4 50
 vrst rstsrc 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 200e-12}] {vdd})
 rrst rstsrc rst_n 50
+ven en 0 $enable
 $trim
 ibias ibias 0 10u
 xcoil inp inn vcm punctra_coil$coil
-xdut inp inn outp outn vcm clk4 rst_n trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
+xdut inp inn outp outn vcm clk4 rst_n en trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
 cloadp outp 0 1p
 cloadn outn 0 1p
 .ic$ic

@@ -64,9 +64,13 @@ set rtrim_x [expr {$rtrim_east - 68.95}]
 set rtrim_y -5.06
 proc rtrim_at {x y} { list [expr {$::rtrim_x + $x}] [expr {$::rtrim_y - $y}] }
 
-# Followers mirrored about the axis, between RTRIM and the core
-set outbuf_x -18.0
+# Followers mirrored about the axis, between RTRIM and the core, with the
+# bias line and the a and b taps in the gap west of them
+set outbuf_x -22.0
 set outbuf_y 3.0
+set outbuf_width 11.94
+set tap_x -22.7
+set bias_x -23.4
 
 # Drivers in a staircase, so that every phd line has the same length
 set predrv_x0 -34.0
@@ -84,6 +88,7 @@ set phasegen_y -208.0
 set phase_pin_x {95.04 103.2 110.88 119.04}
 set clock_pin_y 70.14
 set reset_pin_y 60.06
+set enable_pin_y 49.98
 
 set cmbuf_x -60.0
 set cmbuf_y 74.0
@@ -114,16 +119,16 @@ foreach {net side} {a 1 b -1} {
     vwire metal3 -8.0 $y_leg $y_core
     hwire metal3 $y_core -8.15 0.0
     set y_in [expr {$side * ($outbuf_y + 7.02)}]
-    pad 2 3 -19.5 $y_leg 0.3 0.3
-    vwire metal2 -19.5 $y_leg $y_in
-    hwire metal2 $y_in -19.65 [expr {$outbuf_x + 0.5}]
+    pad 2 3 $tap_x $y_leg 0.3 0.3
+    vwire metal2 $tap_x $y_leg $y_in
+    hwire metal2 $y_in [expr {$tap_x - 0.15}] [expr {$outbuf_x + 0.5}]
     label_on $net metal3 -12.0 [expr {$y_leg - 0.15}] -11.6 [expr {$y_leg + 0.15}]
 }
 
 # Outputs: follower east, up or down past the follower, and west to the edge
 foreach {net side y_edge} {outp 1 26.5 outn -1 -40.0} {
     set y_out [expr {$side * ($outbuf_y + 5.5)}]
-    hwire metal3 $y_out [expr {$outbuf_x + 7.9}] -7.5 0.4
+    hwire metal3 $y_out [expr {$outbuf_x + $outbuf_width - 0.1}] -7.5 0.4
     pad 2 3 -7.65 $y_out 0.3 0.4
     if {$side > 0} {
         vwire metal2 -7.65 $y_out $y_edge
@@ -178,11 +183,31 @@ for {set k 0} {$k < 4} {incr k} {
     label_on phd$k metal4 [expr {$riser - 0.15}] [expr {$y_core - 0.2}] [expr {$riser + 0.15}] [expr {$y_core + 0.2}]
 }
 
-# Clock and reset, generator west edge to the macro's
-foreach {net y} [list clk4 $clock_pin_y rst_n $reset_pin_y] {
+# Clock, reset and enable, generator west edge to the macro's
+foreach {net y} [list clk4 $clock_pin_y rst_n $reset_pin_y en $enable_pin_y] {
     hwire metal3 [expr {$phasegen_y + $y}] [expr {$phasegen_x + 0.5}] $west
     west_pin $net metal3 [expr {$phasegen_y + $y}]
 }
+
+# en on to CMBUF and the followers: up a Metal4 riser west of the blocks,
+# east above CMBUF, and down a Metal4 riser east of the followers
+set enable_west -145.0
+set enable_north 116.0
+set enable_east -10.2
+set y [expr {$phasegen_y + $enable_pin_y}]
+pad 3 4 $enable_west $y 0.3 0.3
+vwire metal4 $enable_west $y $enable_north
+pad 3 4 $enable_west $enable_north 0.3 0.3
+hwire metal3 $enable_north $enable_west $enable_east
+pad 3 4 $enable_east $enable_north 0.3 0.3
+vwire metal4 $enable_east -[expr {$outbuf_y + 2.0}] $enable_north
+foreach side {1 -1} {
+    pad 3 4 $enable_east [expr {$side * ($outbuf_y + 2.0)}] 0.3 0.3
+    hwire metal3 [expr {$side * ($outbuf_y + 2.0)}] [expr {$outbuf_x + $outbuf_width - 0.3}] $enable_east
+}
+set y [expr {$cmbuf_y - 0.6}]
+hwire metal3 $y [expr {$cmbuf_x + 26.8}] $enable_east
+pad 3 4 $enable_east $y 0.3 0.3
 
 # Common-mode buffer: vcm forced and fb sensed, joined only at the pin
 lassign [list [expr {$cmbuf_x + 24.5}] [expr {$cmbuf_y - 30.8}]] x y
@@ -198,16 +223,22 @@ hwire metal3 28.5 -31.0 $west
 rect metal3 $west 28.35 [expr {$west + 0.5}] 30.65
 label_on vcm metal3 $west 28.35 [expr {$west + 0.5}] 30.65 1
 
-# Bias: CMBUF's bias diode to both followers and to the pin
-set bias_x -21.0
+# Bias: CMBUF's switched bias line to both followers
 set y [expr {$cmbuf_y - 9.78}]
 hwire metal2 $y [expr {$cmbuf_x + 26.8}] [expr {$bias_x + 0.15}]
-vwire metal2 $bias_x [expr {-($outbuf_y + 10.68) - 0.15}] 118.0
+vwire metal2 $bias_x [expr {-($outbuf_y + 10.68) - 0.15}] [expr {$y + 0.15}]
 foreach side {1 -1} {
     hwire metal2 [expr {$side * ($outbuf_y + 10.68)}] [expr {$bias_x - 0.15}] [expr {$outbuf_x + 0.5}]
 }
-pad 2 3 $bias_x 118.0 0.3 0.3
-hwire metal3 118.0 $bias_x $west
+
+# ibias pin to CMBUF's bias switch
+set ibias_x -30.0
+set y [expr {$cmbuf_y - 4.4}]
+hwire metal3 $y [expr {$cmbuf_x + 26.8}] [expr {$ibias_x + 0.15}]
+pad 2 3 $ibias_x $y 0.3 0.3
+vwire metal2 $ibias_x $y 118.0
+pad 2 3 $ibias_x 118.0 0.3 0.3
+hwire metal3 118.0 $ibias_x $west
 west_pin ibias metal3 118.0
 
 # Ring
@@ -252,19 +283,20 @@ pad 4 5 -5.0 $lower_vdd 0.4 0.6
 # Followers: vss rails east to stacks, vdd from the buses
 foreach side {1 -1} {
     set y_vss [expr {$side * ($outbuf_y + 0.2)}]
-    hwire metal1 $y_vss [expr {$outbuf_x + 7.9}] -9.0 0.4
+    hwire metal1 $y_vss [expr {$outbuf_x + $outbuf_width - 0.1}] -9.0 0.4
     pad 1 5 -9.25 $y_vss 0.5 0.4
 }
 rect metal5 -9.5 [expr {$outbuf_y}] -9.0 4.76
 rect metal5 -9.5 [expr {$lower_vss}] -9.0 -[expr {$outbuf_y}]
 set y [expr {$outbuf_y + 16.1}]
-hwire metal1 $y [expr {$outbuf_x + 7.9}] -9.0 0.4
+hwire metal1 $y [expr {$outbuf_x + $outbuf_width - 0.1}] -9.0 0.4
 pad 1 5 -9.25 $y 0.5 0.4
 rect metal5 -9.5 $y -9.0 $upper_vdd
 set y [expr {-($outbuf_y + 16.1)}]
-pad 1 4 -14.0 $y 0.5 0.4
-vwire metal4 -14.0 $y $lower_vdd 0.4
-pad 4 5 -14.0 $lower_vdd 0.4 0.6
+set x [expr {$outbuf_x + 4.0}]
+pad 1 4 $x $y 0.5 0.4
+vwire metal4 $x $y $lower_vdd 0.4
+pad 4 5 $x $lower_vdd 0.4 0.6
 
 # Drivers: rails east to stacks, risers to the lower buses
 for {set k 0} {$k < 4} {incr k} {

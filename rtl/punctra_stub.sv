@@ -8,6 +8,7 @@ module punctra (
     inout  wire       vcm,
     input  wire       clk4,
     input  wire       rst_n,
+    input  wire       en,
     input  wire       trim4,
     input  wire       trim3,
     input  wire       trim2,

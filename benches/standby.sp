@@ -1,0 +1,7 @@
+Punctra standby current, whole filter with the phase generator on standard cells
+.include $ROOT/build/netlist/punctra_wired.spice
+.include $ROOT/build/phasegen/punctra_phasegen_cells.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/coil.inc
+.include $ROOT/benches/standby.inc
+.end
