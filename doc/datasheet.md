@@ -9,8 +9,8 @@ Punctra is a clock-tuned, differential 4-path switched-RC bandpass filter macro 
    inn ──┴── RTRIM leg ──── b ──┼── 8 NMOS switches, ─── OUTBUF ── outn
              trim[4:0]          │   final drivers
                                 │        ▲ ph[3:0]
-   vcm ◄── CMBUF (VDD/4) ◄──────┘   PREDRV ◄── PHASEGEN ◄── clk4, rst_n
-   ibias ── bias of CMBUF and OUTBUF
+   vcm ◄── CMBUF (VDD/4) ◄──────┘   PREDRV ◄── PHASEGEN ◄── clk4, rst_n, en
+   ibias ── switch ── bias of CMBUF and OUTBUF       en
 ```
 
 Each coil leg runs through its half of the trim array to a switch node (a or b). Four capacitors take turns on the nodes: in phase k, capacitor k sits on a and capacitor k+2 on b, so every capacitor charges from one leg and gives its charge to the other half a period later. Near f0 the response is G0/(1 + j2π(f − f0)RC), with G0 = 8/π² (−1.82 dB), R the loop resistance 2·(Rleg + Rsw) and C one capacitor, so the −3 dB bandwidth is 1/(πRC). The charge that the switch-node capacitance Cp carries from one capacitor to the next widens the band by 1 + 2·R·Cp·f0 and moves the centre slightly down. PMOS source followers, each with its body on its source, read a and b into the next stage.
@@ -24,8 +24,9 @@ Each coil leg runs through its half of the trim array to a switch node (a or b).
 | vcm | out | common mode for the coil's centre tap, VDD/4 |
 | clk4 | in | clock at 4·f0, 4 to 20 MHz, CMOS levels |
 | rst_n | in | asynchronous reset, active low, which opens every switch |
+| en | in | enable, active high; low puts the macro in standby and overrides rst_n |
 | trim4 to trim0 | in | static bandwidth code, 0 is the widest band |
-| ibias | in | 10 uA drawn out of the pin by the chip's bias generator |
+| ibias | in | 10 uA drawn out of the pin by the chip's bias generator, cut off inside the macro in standby |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The place of each pin on the macro's edge is under Layout.
@@ -35,6 +36,12 @@ The place of each pin on the macro's edge is under Layout.
 After power-up, hold rst_n low until vdd and ibias are settled and clk4 runs, then release it. The phase generator starts with phase 0 at the first rising clk4 edge after release, and each phase is high for one clk4 period in the order 0, 1, 2, 3. From any state the ring returns to exactly one phase within one period, so a runt clock edge cannot leave two switches on one node for long. Phase edges are separated at the switch gates by a break-before-make gap of at least 100 ps.
 
 The capacitors charge to the common mode through the legs when reset is released. On the macro's extraction at slow_cold, the output tone is within 0.1 dB of its final value 18.75 us after the end of a 10 us supply ramp (doc/records.md, power-up).
+
+### Standby
+
+en low puts the macro in standby, whatever rst_n is. The kit's clock gate (sg13g2_slgcp_1) stops clk4 at the phase generator's input and the ring is cleared, so every switch opens and each capacitor keeps its charge. Inside CMBUF a switch opens the path from the ibias pin to the internal bias line, which is then pulled to vdd, so no PMOS current source conducts and the chip's sink draws nothing through the macro. A switch at the foot of the VDD/4 divider opens it, and both outputs are pulled to vss, where the followers stay off. vcm and the coil's centre tap float.
+
+After en rises, the ring starts with phase 0 at the first clk4 edge that passes the gate, so a release close to a clock edge delays the start by at most one cycle. The output tone is back within 0.1 dB of its final amplitude 1.25 us after en rises from 10 us of standby, while the capacitors still hold their charge, and 18.75 us after a standby long enough to discharge the capacitors and vcm (whole filter at slow_cold, rows wakeup_held and wakeup).
 
 The trim code must be held static. Code 0 bypasses every unit segment (the lowest R and the widest band), and each code step adds about 638 Ω to each leg (Ru) on top of R0 = 26.35 kΩ at typical, about 2.5% of bandwidth per step at the lowest codes.
 
@@ -132,7 +139,8 @@ The figures are from `signoff sim signoff/punctra.toml noise --corner typ,slow_c
 - vcm: VDD/4 from the macro's own buffer, stable with the coil's common-mode capacitance and with 1 pF alone.
 - Clock: clk4 at four times the wanted centre, 4 to 20 MHz, CMOS levels with edges of a few hundred picoseconds. The benches drive it through 50 Ω with 200 ps edges. The macro's break-before-make gap comes from its own drivers, so the clock's duty cycle does not matter.
 - Reset: rst_n low opens every switch. Release it once clk4 runs.
-- Bias: 10 uA drawn out of ibias by the chip's bias generator. The pin sits about one PMOS VSG below vdd.
+- Enable: en high for operation. It may be tied to vdd where standby is not used, and rst_n then works as before.
+- Bias: 10 uA drawn out of ibias by the chip's bias generator. The pin sits about one PMOS VSG below vdd. In standby the macro opens the pin, and the generator's sink should tolerate a pin that falls to vss.
 - Trim: trim[4:0] static, from the part's trim register.
 - Outputs: outp and outn are source followers for about 1 pF each, at about 0.3 V plus one PMOS VSG.
 
@@ -142,6 +150,7 @@ The macro is one layout of 640 x 474 um (303,360 um²), drawn by layout/punctra.
 
 | Pin | Side | Centre from the lower-left corner | Metal | Width |
 |---|---|---|---|---|
+| en | west | y = 78.98 um | Metal3 | 0.3 um |
 | rst_n | west | y = 89.06 um | Metal3 | 0.3 um |
 | clk4 | west | y = 99.14 um | Metal3 | 0.3 um |
 | outn | west | y = 197.00 um | Metal3 | 0.3 um |
@@ -169,9 +178,9 @@ Each leaf is also checked alone with the kit's DRC deck, LVS and extraction (`si
 | punctra_core | 1 | 202,470 um² | 8 x 8 common-centroid array of 50 um cap_cmim units, switches and final drivers in the central channel |
 | punctra_rtrim | 1 | 3,772 um² | both legs' unit segments interdigitated in one rppd array with each bit spread about its centre, a dummy at each end, paired bypass switches on one gate line |
 | punctra_cmbuf | 1 | 2,594 um² | input pair as a common-centroid 8-finger device (A A B B B B A A), mirror side by side, tail and bias diode from one row of equal units, divider units interdigitated with dummies |
-| punctra_outbuf | 2 | 130.4 um² | follower in its own n-well tied to its source, current source in a second well |
+| punctra_outbuf | 2 | 194.6 um² | follower in its own n-well tied to its source, current source in a second well, pull-down and its inverter in a strip east of them |
 | punctra_predrv | 4 | 29.6 um² | three inverters in a row, vdd and vss rails along the long edges |
-| punctra_phasegen | 1 | 16,900 um² | the stock flow's block of 130 x 130 um on sg13g2_stdcell, phase pins on its north edge and clock and reset on its west edge |
+| punctra_phasegen | 1 | 16,900 um² | the stock flow's block of 130 x 130 um on sg13g2_stdcell, phase pins on its north edge and clock, reset and enable on its west edge |
 
 The macro's own extraction gives the wiring between the blocks, and spice/punctra_wires.spice holds it for the runs that take the leaves one by one: 2.3 fF on a, 2.2 fF on b and 0.4 fF between them, 8 to 12 fF on the phd lines, 6 to 15 fF on the ph lines (most of it inside the phase generator's block) and 14 to 15 fF on the outputs (`make wires`).
 
