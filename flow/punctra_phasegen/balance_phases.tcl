@@ -2,7 +2,7 @@
 #
 # The next-state logic reads ph0 to ph2 but not ph3, and with those loads on
 # the registers' outputs ph3 left 150 ps ahead of the others at slow. We move
-# the loads behind strong port buffers, so each register drives one buffer alone.
+# the loads behind the port buffers, so each register drives one buffer alone.
 
 foreach k {0 1 2 3} {
   set port_net [get_nets "ph\[$k\]"]

@@ -14,6 +14,11 @@ export PHASEGEN_SDC = $(HERE)/constraint.sdc
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HERE)/post_cts.tcl
 
+# Drive strength 1 only, because every larger cell leaks more in standby and
+# the 50 ns period needs none of them. The platform appends its own list, and
+# the fill is placed by name, which this list does not touch.
+export DONT_USE_CELLS = sg13g2_*_2 sg13g2_*_4 sg13g2_*_8 sg13g2_*_16
+
 # Both corners repaired in one session
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
@@ -36,6 +41,8 @@ export CTS_BUF_DISTANCE = 100
 # Decap cells out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Port buffers of the phases, and the loads moved behind them
-export PHASE_BUFFER = sg13g2_buf_8
+# Port buffers on the phases only, and the loads moved behind them. rst_n
+# and en go straight to their cells.
+export BUFFER_PORTS_ARGS = -outputs
+export PHASE_BUFFER = sg13g2_buf_1
 export POST_GLOBAL_PLACE_TCL = $(HERE)/balance_phases.tcl
