@@ -235,7 +235,41 @@ The other ports are labelled the same way on their pin rectangles, and vdd and v
 
 With clk4 stopped high the synthesised netlists draw within 9 nA of the stopped-low figures. The routed netlists carry no wiring capacitance. With the gate, the 0.2 to 0.32 uA that clk4 adds at 20 MHz is the gate's own clock inverters and latch, which still toggle. Without the gate the synthesised netlist alone draws 1.09 to 1.89 uA at 20 MHz, so the planted fault breaks a 1 uA standby row on the whole filter at every corner, but only by 9% at the slow corners. Scaled to 16 MHz it would draw about 0.87 uA there, so the standby row must run clk4 at 20 MHz.
 
-The routed block misses the target on its own at ff, 105 C and 1.32 V: 1.04 uA with clk4 running and 0.72 uA with it stopped, against 1 uA for the whole macro. The difference to the synthesised netlist (0.49 uA stopped) is the leakage of the cells that the flow adds, the four sg13g2_buf_8 port buffers, the three clock buffers, the two input buffers and the upsized logic cells. A standby bench that includes the synthesised netlist, as benches/idd.sp does, would not see it. No fix has been made yet.
+The routed block of commit 3b729ed missed the target on its own at ff, 105 C and 1.32 V, with 1.04 uA while clk4 ran and 0.72 uA while it was stopped, against 1 uA for the whole macro. To see where that went we gave every cell of the routed netlist its own 0 V supply source in the same scratch decks (200 ps clock edges, 11 fF on each phase, 2026-12-24). With clk4 stopped, the four sg13g2_buf_8 port buffers drew 82 nA each, the three sg13g2_buf_4 clock buffers 40 nA each and the two sg13g2_buf_1 input buffers 21 nA together. The two sg13g2_nor3_2 and the sg13g2_inv_4 that synthesis had upsized drew 43 nA, against 19 nA for the same gates at drive strength 1. The four registers drew 149 nA and the gate 33 nA, and neither can go. The Liberty ranks the buffers the same way (sg13g2_buf_8 leaks 6.3 times as much as sg13g2_buf_1 at typical).
+
+The block's configuration now asks the flow for fewer and smaller cells. DONT_USE_CELLS in flow/punctra_phasegen/config.mk holds every cell above drive strength 1 (`sg13g2_*_2`, `_4`, `_8` and `_16`), which ABC and every resizer step obey, and the 50 ns period needs none of them. BUFFER_PORTS_ARGS = -outputs buffers the phases only, so rst_n and en reach the AND gate and the gate's GATE pin directly. PHASE_BUFFER is sg13g2_buf_1, since each phase drives only the 0.9 fF of a PREDRV input and up to 10 fF of route. CTS still builds its tree, and flow/punctra_phasegen/post_cts.tcl removes the tree's buffers right after, so GCLK drives the four CLK pins directly. The clk4 port still drives only the gate's CLK pin in 6_final.v, and the pins did not move. The cells of the routed block before and after:
+
+| Cell | Use | Commit 3b729ed | Commit 8814e7b |
+|---|---|---|---|
+| sg13g2_dfrbpq_1 | ring | 4 | 4 |
+| sg13g2_slgcp_1 | clock gate | 1 | 1 |
+| sg13g2_tielo | gate's SCE | 1 | 1 |
+| sg13g2_and2_1 | clear (rst_n and en) | 1 | 1 |
+| sg13g2_nor2b_1 | next state | 1 | 1 |
+| sg13g2_nor3_2 | next state | 2 | 0 |
+| sg13g2_nor3_1 | next state | 0 | 2 |
+| sg13g2_inv_4 | next state | 1 | 0 |
+| sg13g2_inv_1 | next state | 0 | 1 |
+| sg13g2_buf_8 | phase port buffers | 4 | 0 |
+| sg13g2_buf_1 | phase port buffers | 0 | 4 |
+| sg13g2_buf_4 | clock tree | 3 | 0 |
+| sg13g2_buf_1 | rst_n and en input buffers | 2 | 0 |
+
+The standby current of the routed block (`make phasegen-block`) in the same scratch decks, in nA, where "stopped" is clk4 held low. The figures of commit 3b729ed agree with the table above within 2 nA.
+
+| Corner | 20 MHz, 3b729ed | Stopped, 3b729ed | 20 MHz, 8814e7b | Stopped, 8814e7b |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 239 | 6.95 | 236 | 3.20 |
+| ss, −40 C, 1.08 V | 199 | 0.58 | 199 | 0.45 |
+| ss, 105 C, 1.08 V | 212 | 14.4 | 203 | 5.96 |
+| ff, −40 C, 1.32 V | 296 | 11.5 | 290 | 5.27 |
+| ff, 105 C, 1.32 V | 1037 | 715 | 591 | 269 |
+
+At ff, 105 C and 1.32 V the block now leaks 0.27 uA, of which the four port buffers are 45 nA and the rest matches the synthesised netlist (225 nA), and it draws 0.59 uA at 20 MHz. That leaves 0.41 uA of the macro's 1 uA for the leaves and the wiring at that corner.
+
+The phases pay for it in skew and edges. The next-state logic loads ph0 to ph2 with 5.5 to 9.7 fF of pins behind their port buffers (balance_phases.tcl), and ph3 carries only its port, which sg13g2_buf_1 feels much more than sg13g2_buf_8 did, so ph3 now arrives about 50 ps ahead of the others at slow. Without the tree every arrival came 151 to 198 ps earlier at slow and 64 to 86 ps earlier at fast, and `make routed-delays` wrote model/routed_delays.params again. `signoff sim signoff/punctra.toml logic_flow --corner typ` then met every row at commit 4074a48 (2026-12-24) with 0 route violations, setup slack of 39.63 ns at slow and 39.86 ns at fast, hold slack of 0.53 ns at slow and 0.22 ns at fast, a skew of 33.2 ps at slow and 15.45 ps at fast against 47.7 ps, and 0 ps of drift. logic_bench (0 failures in 2655 cycles) and logic_reset (0 unknown outputs) met their rows at typ in the same commit. The edges at the ports are slower too. In scratch OpenROAD reports on the routed blocks with the SDC's 11 fF loads, the port slews at slow were 33 to 47 ps before, and they are now 90 ps falling and 108 ps rising on ph3 and 137 to 175 ps on ph0 to ph2. A scratch ngspice run of PREDRV at ss, 105 C and 1.08 V added 0.32 to 0.36 ps of delay for each ps of input slew, so the slew of ph2 falling against ph3 rising adds roughly 10 ps more to the skew at the switch gates than it did with sg13g2_buf_8. The row reads its 33.2 ps at the ports, without that.
+
+With sg13g2_buf_2 port buffers and the rest unchanged, a scratch run of flow/logic_flow.tcl read 12.2 ps of skew at slow and 6.4 ps at fast, and the block drew 307 nA stopped and 629 nA at 20 MHz at ff, 105 C and 1.32 V. We kept sg13g2_buf_1 for the standby margin, and sg13g2_buf_2 is the step to take if the gap rows of the whole filter need the faster edges. The model benches that read model/routed_delays.params, the idd bench and the macro's layout and extraction were not run again with the new block, the whole filter has no standby row yet, and the 1.5 kΩ output resistance of the d_cosim view (spice/punctra_phasegen.spice) was not revisited.
 
 **Specify paths in Icarus.** The kit's cell models make Icarus 13 print "sorry: ifnone with an edge-sensitive path is not supported" 68 times. The compile still succeeds and the models carry zero delays, so make and the benches send Icarus's messages to a log and show it only when the compile fails.
 
