@@ -90,13 +90,13 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
    * - DR-14
      - With en low, a pull-up on the bias gates feeds the chip's 10 uA sink from vdd, so standby is at least 10 uA against the 1 uA target.
      - serious
-     - A series switch between the ibias pin and the internal bias line, open with en low, and only the internal line pulled up.
-     - Not built yet: the enable mode stands in ``signoff/pending`` (punctra_enable).
+     - A series switch between the ibias pin and the internal bias line, open with en low, and only the internal line pulled up. CMBUF holds the switch (a transmission gate), the pull-up, the divider's foot switch and the inverter for en_b, and feeds the followers from its internal bias line.
+     - Rows standby_clocked, standby_stopped and their fast 105 C copies on the whole filter and the macro_standby rows on the macro's extraction, each with the 10 uA sink on ibias. On the macro at ff, 105 C and 1.32 V the open switch leaks 38 nA into the sink (design notes, Standby current of the leaves), and the macro draws 0.91 uA with clk4 at 20 MHz and 0.49 uA with it stopped (``signoff sim``, 2026-12-24). The planted fault with the divider's foot switch on en_b (tests/faults/foot_switch_inverted.patch) is caught by standby_stopped at 4.04 uA.
    * - DR-15
      - A cleared ring still clocks its four flip-flops at 20 MHz in standby, 1.4 to 2 uA from the kit's Liberty, over the 1 uA target, and the d_cosim benches draw nothing for the phase generator.
      - serious
      - Gate clk4 with en at the block's input with the kit's clock-gate cell, and measure standby with the phase generator as transistors.
-     - The idd bench now runs the phase generator on the kit's standard cells (0.078 mA at typ, clean-clone CI run of commit 4dd1eb9). The enable mode itself stands in ``signoff/pending`` (punctra_enable).
+     - The RTL instantiates sg13g2_slgcp_1 on the clk4 port, and the routed netlist has no buffer ahead of it. The standby rows run clk4 at 20 MHz and stopped, with the phase generator on standard cells on the whole filter and routed in the macro's extraction. The first macro run missed at ff, 105 C (1.36 uA clocked) on the leakage of the flow's port, input and clock buffers, and the block now uses drive-strength-1 cells and no clock tree (design notes, Standby of the macro). The synthesis rule refuses RTL without the gate (tests/tcl/clock_gate.test). logic_bench drives en against clk4 and logic_reset counts unknown outputs after en falls.
    * - DR-16
      - Drawn leaves that keep every finger would add about 131 devices to every whole-filter run, near 49 minutes of CI on 8 cores.
      - serious

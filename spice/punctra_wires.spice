@@ -7,10 +7,10 @@ cwphd0 phd0 vss 8.12f
 cwphd1 phd1 vss 11.04f
 cwphd2 phd2 vss 11.84f
 cwphd3 phd3 vss 9.00f
-cwph0 ph0 vss 12.68f
-cwph1 ph1 vss 16.06f
-cwph2 ph2 vss 11.96f
-cwph3 ph3 vss 6.51f
+cwph0 ph0 vss 10.75f
+cwph1 ph1 vss 11.30f
+cwph2 ph2 vss 12.53f
+cwph3 ph3 vss 4.93f
 cwoutp outp vss 14.51f
 cwoutn outn vss 15.42f
 .ends

@@ -130,6 +130,14 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Standard-cell fill in the macro's runs.** Every fill cell of the phase generator's block holds a piece of poly and of active area that nothing connects. The merged extraction tied each of these 2,354 nets to vss through 1 TΩ, as it does an rppd body, and a 0.5 us run of the macro then took 105 s of CPU against 16.5 s with those nets left out (scratch ngspice runs on the macro's extraction at typ, 2026-12-23). For the macro, layout/extract_merged.tcl now takes each such net out exactly, leaving C_i·C_j/ΣC between each pair of its neighbours, fewest links first, and the same run takes 23.5 s, or 13.9 s with KLU, which the macro's configuration now uses. The leaves keep their ties, because taking out the divider's bodies left the buffer's netlist with 52 fF of the 136 fF that Magic finds, under the half that signoff asks for. The whole macro with its phase generator in transistors agrees with the whole filter run leaf by leaf within 0.004 dB at typ (macro_tone against filter_tone, `signoff sim` at typ, 2026-12-23): gain at f0 −2.344 dB against −2.348 dB, and rejection 29.22 and 27.23 dB against 29.22 and 27.22 dB.
 
+**Enable wiring.** OUTBUF grew from 8 to 11.94 um for its pull-down and inverter, which would have reached the vss stacks and the a and b risers east of it. The followers moved 4 um west, and the bias line and the a and b taps now run in the 2 um between them and the trim array, in the same order as before. The wiring on a and b rose from 2.3 and 2.2 fF to 3.0 and 2.8 fF (`make wires`), and the trim target moved from −3.1161 to −3.1157 dB (`make trim-target`, 2026-12-24). en leaves the west edge beside clk4 and rst_n for the phase generator's pin, climbs a Metal4 riser west of the blocks to a Metal3 run above CMBUF, and comes down a Metal4 riser east of the followers, with a stub to CMBUF's pin. ibias now goes to CMBUF's switch, and CMBUF's bias line feeds the followers. DRC and LVS of the macro passed at the first run of the new script (`signoff run signoff/punctra_macro.toml --only drc,lvs`, 2026-12-24).
+
+**Standby of the macro.** The first standby run on the macro's extraction, with the routed block of commit 3b729ed, missed at ff, 105 C and 1.32 V: 1.36 uA with clk4 at 20 MHz and 0.94 uA with it stopped. With the smaller block of commit 8814e7b (Phase generator, below) it reads 0.91 and 0.49 uA there and 0.41 and 0.02 uA at fast_cold itself (`signoff sim signoff/punctra_macro.toml standby --corner fast_cold`, 2026-12-24). About 0.32 uA of the clocked figure is the clock gate's own clock inverters, which is why the margin stays near 10%. The operating point with every switch open converges only through ngspice's transient fallback. That is sound here, because en low clears every register and holds the clock gate's latch, so the standby decks accept it. The wake-up bench starts from a steady state or from a discharged one with .ic and converges without it.
+
+**Time step at the clock gate.** With the routed block of commit 3b729ed, where clk4 drove the clock gate and the gate a tree of three buffers, the macro_tone run at f0 + 1 MHz stopped at 5.13 us with "Timestep too small ... trouble with node clk4" (`signoff sim signoff/punctra_macro.toml macro_tone --corner typ`, 2026-12-24). With the block of commit 8814e7b the same command ran through at typ (gain at f0 −2.33 dB, 0.080 mA, 650 CPU s). We did not find what the first block did to the clock node, so a recurrence would show as a failed macro_tone run.
+
+**Wake-up from a held and from a discharged state.** The first wake-up bench pulled en low for 10 us from the running filter and read 1.25 us at slow_cold, because the capacitors and vcm hold their charge over so short a standby and only the followers and the bias must recover. A standby between measurements is much longer, and leakage then takes the capacitor plates and vcm towards vss. The wake-up row now starts from that state (en low from the start, the plates and vcm at 0 V by .ic) and reads 18.75 us, as the power-up record does, and the held case keeps a row of its own (`signoff sim signoff/punctra.toml wakeup --corner slow_cold --samples 0`, 2026-12-24).
+
 ## Model
 
 model/punctra_model.sv steps the four capacitors and the two switch nodes from one switch event to the next. Between events every node relaxes exactly towards its steady response to the input tones, one exponential for each RC. A closing switch first shares charge between its capacitor and the node's Cp, and two switches on one node (an overlap) exchange charge through both switch resistances. The parameters come from block runs at the same corner and sample: Rleg at every code from rtrim, each switch's resistance, each capacitor and Cp from switch_rsw, and the turn-on and turn-off time of each phase from phase_edges, plus the routed skew of the phase generator's outputs (model/routed_delays.params). An ngspice run of the same circuit with ideal switches and the model's parameters at typ gives the same upper ratio, mean ratio and gain at f0 within 0.002 dB (a scratch deck, 2026-12-23), so the model solves its own circuit.
@@ -216,11 +224,11 @@ The block alone passes the kit's DRC deck and LVS under signoff (180 devices and
 
 The other ports are labelled the same way on their pin rectangles, and vdd and vss on metal6 (TopMetal1) over the west segments of their rings. Magic was not tried without `gds readonly true`, which keeps the standard cells' GDS layers as they are.
 
-**Clock gate and enable.** en low stops clk4 in the kit's clock gate sg13g2_slgcp_1, which the RTL instantiates on the clk4 port itself, and clears the ring through the registers' asynchronous clear (rst_n and en). In the routed netlist the clk4 port drives only the gate's CLK pin, and the clock tree (three sg13g2_buf_4) sits behind the gate, where it is stopped too. CTS needed no setting for that. en gets an input buffer like rst_n, and the SDC times both against clk4, so STA checks the gate's enable as a clock-gating check and the release of the clear as a recovery check (39.66 and 39.69 ns of setup slack at slow in a scratch OpenROAD report on the routed block of commit 3f8bab3). Yosys reads the kit's Liberty as black boxes before the RTL, so the gate stays the kit's cell in the synthesised netlist, and make refuses a netlist without it. Icarus takes the kit's cell models as library files in every compile.
+**Clock gate and enable.** en low stops clk4 in the kit's clock gate sg13g2_slgcp_1, which the RTL instantiates on the clk4 port itself, and clears the ring through the registers' asynchronous clear (rst_n and en). In the routed netlist the clk4 port drives only the gate's CLK pin. The first routed block had a clock tree of three sg13g2_buf_4 behind the gate and input buffers on rst_n and en, and both went for standby leakage (below). The SDC times rst_n and en against clk4, so STA checks the gate's enable as a clock-gating check and the release of the clear as a recovery check (39.66 and 39.69 ns of setup slack at slow in a scratch OpenROAD report on the routed block of commit 3f8bab3). Yosys reads the kit's Liberty as black boxes before the RTL, so the gate stays the kit's cell in the synthesised netlist, and make refuses a netlist without it. Icarus takes the kit's cell models as library files in every compile.
 
 **Routed arrivals with the clock gate.** The gate sits ahead of the clock tree, so every phase arrival grew by about 160 ps at slow and 70 ps at fast, and logic_flow missed its drift row at 163.66 ps (a scratch run of flow/logic_flow.tcl on the working tree before commit 3f8bab3, 2026-12-24). `make routed-delays` wrote model/routed_delays.params again, and `signoff sim signoff/punctra.toml logic_flow --corner typ` then met every row with 0 ps of drift, a skew of 3.59 ps at slow and 2.82 ps at fast, and hold slack of 0.45 ns at slow and 0.19 ns at fast (commit 3f8bab3). The model benches that read the file were not run again.
 
-**Standby current of the phase generator.** The d_cosim benches draw nothing for the phase generator, so we measured its supply current alone with scratch ngspice decks on its cell netlists and the kit's cell SPICE, outside the repository (2026-12-24, commit 3f8bab3). Each run lets the ring run, pulls en low at 300 ns and averages i(vdd) from 510 to 1510 ns, with clk4 at 20 MHz or stopped low. "Without gate" is a scratch copy with clk4 straight to the registers and en still clearing them (tests/faults/clock_gate_left_out.patch), synthesised with the same Yosys script and routed with the same flow. Currents are in nA.
+**Standby current of the phase generator.** The d_cosim benches draw nothing for the phase generator, so we measured its supply current alone with scratch ngspice decks on its cell netlists and the kit's cell SPICE, outside the repository (2026-12-24, commit 3f8bab3). Each run lets the ring run, pulls en low at 300 ns and averages i(vdd) from 510 to 1510 ns, with clk4 at 20 MHz or stopped low. "Without gate" is a scratch copy with clk4 straight to the registers and en still clearing them (tests/cases/clock_gate_left_out.patch), synthesised with the same Yosys script and routed with the same flow. Currents are in nA.
 
 | Netlist | Corner | 20 MHz, gate | Stopped, gate | 20 MHz, without gate | Stopped, without gate |
 |---|---|---|---|---|---|
@@ -233,7 +241,7 @@ The other ports are labelled the same way on their pin rectangles, and vdd and v
 | routed | ss, −40 C, 1.08 V | 197 | 0.58 | 2999 | 0.49 |
 | routed | ff, 105 C, 1.32 V | 1036 | 715 | 4785 | 680 |
 
-With clk4 stopped high the synthesised netlists draw within 9 nA of the stopped-low figures. The routed netlists carry no wiring capacitance. With the gate, the 0.2 to 0.32 uA that clk4 adds at 20 MHz is the gate's own clock inverters and latch, which still toggle. Without the gate the synthesised netlist alone draws 1.09 to 1.89 uA at 20 MHz, so the planted fault breaks a 1 uA standby row on the whole filter at every corner, but only by 9% at the slow corners. Scaled to 16 MHz it would draw about 0.87 uA there, so the standby row must run clk4 at 20 MHz.
+With clk4 stopped high the synthesised netlists draw within 9 nA of the stopped-low figures. The routed netlists carry no wiring capacitance. With the gate, the 0.2 to 0.32 uA that clk4 adds at 20 MHz is the gate's own clock inverters and latch, which still toggle. Without the gate the synthesised netlist alone draws 1.09 to 1.89 uA at 20 MHz, so a phase generator without it would break a 1 uA standby row on the whole filter at every corner, but only by 9% at the slow corners. Scaled to 16 MHz it would draw about 0.87 uA there, so the standby rows run clk4 at 20 MHz. The synthesis rule of the Makefile refuses RTL without the gate (tests/tcl/clock_gate.test), so that slip never reaches a standby row, and the planted fault of the enable mode is the polarity of CMBUF's foot switch instead (tests/faults/foot_switch_inverted.patch). With the foot switch on en_b the divider conducts in standby, and standby_stopped reads 4.04 uA at typ (`signoff sim` of the standby bench on a patched copy, 2026-12-24).
 
 The routed block of commit 3b729ed missed the target on its own at ff, 105 C and 1.32 V, with 1.04 uA while clk4 ran and 0.72 uA while it was stopped, against 1 uA for the whole macro. To see where that went we gave every cell of the routed netlist its own 0 V supply source in the same scratch decks (200 ps clock edges, 11 fF on each phase, 2026-12-24). With clk4 stopped, the four sg13g2_buf_8 port buffers drew 82 nA each, the three sg13g2_buf_4 clock buffers 40 nA each and the two sg13g2_buf_1 input buffers 21 nA together. The two sg13g2_nor3_2 and the sg13g2_inv_4 that synthesis had upsized drew 43 nA, against 19 nA for the same gates at drive strength 1. The four registers drew 149 nA and the gate 33 nA, and neither can go. The Liberty ranks the buffers the same way (sg13g2_buf_8 leaks 6.3 times as much as sg13g2_buf_1 at typical).
 
@@ -269,7 +277,7 @@ At ff, 105 C and 1.32 V the block now leaks 0.27 uA, of which the four port buff
 
 The phases pay for it in skew and edges. The next-state logic loads ph0 to ph2 with 5.5 to 9.7 fF of pins behind their port buffers (balance_phases.tcl), and ph3 carries only its port, which sg13g2_buf_1 feels much more than sg13g2_buf_8 did, so ph3 now arrives about 50 ps ahead of the others at slow. Without the tree every arrival came 151 to 198 ps earlier at slow and 64 to 86 ps earlier at fast, and `make routed-delays` wrote model/routed_delays.params again. `signoff sim signoff/punctra.toml logic_flow --corner typ` then met every row at commit 4074a48 (2026-12-24) with 0 route violations, setup slack of 39.63 ns at slow and 39.86 ns at fast, hold slack of 0.53 ns at slow and 0.22 ns at fast, a skew of 33.2 ps at slow and 15.45 ps at fast against 47.7 ps, and 0 ps of drift. logic_bench (0 failures in 2655 cycles) and logic_reset (0 unknown outputs) met their rows at typ in the same commit. The edges at the ports are slower too. In scratch OpenROAD reports on the routed blocks with the SDC's 11 fF loads, the port slews at slow were 33 to 47 ps before, and they are now 90 ps falling and 108 ps rising on ph3 and 137 to 175 ps on ph0 to ph2. A scratch ngspice run of PREDRV at ss, 105 C and 1.08 V added 0.32 to 0.36 ps of delay for each ps of input slew, so the slew of ph2 falling against ph3 rising adds roughly 10 ps more to the skew at the switch gates than it did with sg13g2_buf_8. The row reads its 33.2 ps at the ports, without that.
 
-With sg13g2_buf_2 port buffers and the rest unchanged, a scratch run of flow/logic_flow.tcl read 12.2 ps of skew at slow and 6.4 ps at fast, and the block drew 307 nA stopped and 629 nA at 20 MHz at ff, 105 C and 1.32 V. We kept sg13g2_buf_1 for the standby margin, and sg13g2_buf_2 is the step to take if the gap rows of the whole filter need the faster edges. The model benches that read model/routed_delays.params, the idd bench and the macro's layout and extraction were not run again with the new block, the whole filter has no standby row yet, and the 1.5 kΩ output resistance of the d_cosim view (spice/punctra_phasegen.spice) was not revisited.
+With sg13g2_buf_2 port buffers and the rest unchanged, a scratch run of flow/logic_flow.tcl read 12.2 ps of skew at slow and 6.4 ps at fast, and the block drew 307 nA stopped and 629 nA at 20 MHz at ff, 105 C and 1.32 V. We kept sg13g2_buf_1 for the standby margin, and sg13g2_buf_2 is the step to take if the gap rows of the whole filter need the faster edges. The macro's standby with this block is under Assembled macro. The 1.5 kΩ output resistance of the d_cosim view (spice/punctra_phasegen.spice) was not revisited for the weaker port buffers.
 
 **Specify paths in Icarus.** The kit's cell models make Icarus 13 print "sorry: ifnone with an edge-sensitive path is not supported" 68 times. The compile still succeeds and the models carry zero delays, so make and the benches send Icarus's messages to a log and show it only when the compile fails.
 
