@@ -51,6 +51,15 @@ proc via {layer x y} {
 
 # Magic writes rppd without EXTBlock (111/0). The rectangles are added to a
 # structure of the written GDS, just before its ENDSTR record.
+# Metal1 of a minimum inverter drawn with its NMOS at yn and PMOS at yp:
+# both drains east to the riser, and the gate strap between the two gates
+proc inverter_straps {x yn yp riser gate_n gate_p} {
+    rect metal1 [expr {$x + 0.255}] [expr {$yn - 0.08}] [expr {$riser + 0.13}] [expr {$yn + 0.08}]
+    rect metal1 [expr {$x + 0.255}] [expr {$yp - 0.08}] [expr {$riser + 0.13}] [expr {$yp + 0.08}]
+    rect metal1 [expr {$riser - 0.13}] [expr {$yn - 0.08}] [expr {$riser + 0.13}] [expr {$yp + 0.08}]
+    rect metal1 [expr {$x - 0.13}] $gate_n [expr {$x + 0.13}] $gate_p
+}
+
 proc gds_real {bytes} {
     binary scan $bytes Wu word
     set first [expr {$word >> 56}]

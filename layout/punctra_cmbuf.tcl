@@ -222,14 +222,11 @@ rect metal1 [expr {$inv_x - 0.385}] [expr {$row_y + 0.2}] [expr {$inv_x - 0.125}
 foreach x [list $inv_x $up_x] {
     rect metal1 [expr {$x - 0.385}] $yp [expr {$x - 0.125}] [expr {$row_top - 0.4}]
 }
-rect metal1 [expr {$inv_x + 0.255}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yn + 0.08}]
-rect metal1 [expr {$inv_x + 0.255}] [expr {$yp - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
-rect metal1 [expr {$inv_riser - 0.13}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+inverter_straps $inv_x $yn $yp $inv_riser $gate_n $gate_p
 rect metal1 [expr {$up_x + 0.255}] [expr {$yp - 0.08}] [expr {$up_riser + 0.13}] [expr {$yp + 0.08}]
 rect metal1 [expr {$up_riser - 0.13}] [expr {$gap_y - 0.25}] [expr {$up_riser + 0.13}] [expr {$yp + 0.08}]
 
 # en on Metal2 along the gap to both gate lines
-rect metal1 [expr {$inv_x - 0.13}] $gate_n [expr {$inv_x + 0.13}] $gate_p
 rect metal1 [expr {$up_x - 0.13}] [expr {$gap_y - 0.16}] [expr {$up_x + 0.13}] $gate_p
 rect metal2 [expr {$inv_x - 0.15}] [expr {$gap_y - 0.15}] [expr {$up_x + 0.15}] [expr {$gap_y + 0.15}]
 via via1 $inv_x $gap_y

@@ -114,14 +114,11 @@ foreach x [list $inv_x $down_x] {
     rect metal1 [expr {$x - 0.385}] 0.2 [expr {$x - 0.125}] $yn
 }
 rect metal1 [expr {$inv_x - 0.385}] $yp [expr {$inv_x - 0.125}] 4.8
-rect metal1 [expr {$inv_x + 0.255}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yn + 0.08}]
-rect metal1 [expr {$inv_x + 0.255}] [expr {$yp - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
-rect metal1 [expr {$inv_riser - 0.13}] [expr {$yn - 0.08}] [expr {$inv_riser + 0.13}] [expr {$yp + 0.08}]
+inverter_straps $inv_x $yn $yp $inv_riser $gate_n $gate_p
 rect metal1 [expr {$down_x + 0.255}] [expr {$yn - 0.08}] [expr {$down_riser + 0.13}] [expr {$yn + 0.08}]
 rect metal1 [expr {$down_riser - 0.13}] [expr {$yn - 0.25}] [expr {$down_riser + 0.13}] [expr {$yn + 0.25}]
 
 # gate lines: en to the inverter, en_b across the gap to MNPD
-rect metal1 [expr {$inv_x - 0.13}] $gate_n [expr {$inv_x + 0.13}] $gate_p
 rect metal1 [expr {$inv_riser - 0.13}] [expr {$gap_y - 0.13}] [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]
 rect metal1 [expr {$down_x - 0.13}] $gate_n [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]
 label_on en_b metal1 [expr {$down_x - 0.13}] [expr {$gap_y - 0.13}] [expr {$down_x + 0.13}] [expr {$gap_y + 0.13}]

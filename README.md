@@ -14,7 +14,8 @@ Each leg of the coil runs through its half of the trim array to a switch node (a
  │           trim[4:0]          │   final drivers                       │
  │                              │        ▲ ph[3:0]                      │
  │ vcm ◄── CMBUF (VDD/4) ◄──────┘   PREDRV ◄── PHASEGEN ◄── clk4, rst_n │
- │ ibias ── bias of CMBUF and OUTBUF        (routed sg13g2_stdcell)     │
+ │ ibias ── switch ── bias of CMBUF and OUTBUF  (routed sg13g2_stdcell) │
+ │ en ── clock gate, bias switch, divider foot, output pull-downs       │
  └──────────────────────────────────────────────────────────────────────┘
 ```
 
