@@ -26,7 +26,6 @@ xcoil inp inn vcm punctra_coil a1=0.1 f1=4meg
 xdut inp inn outp outn vcm clk4 rst_n en trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
 cloadp outp 0 1p
 cloadn outn 0 1p
-.ic v(xdut.xcore.top0)={vdd/4} v(xdut.xcore.top1)={vdd/4} v(xdut.xcore.top2)={vdd/4} v(xdut.xcore.top3)={vdd/4}
 
 .control
 save i(vdd) v(ibias) v(outp) v(outn) v(clk4)

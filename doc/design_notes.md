@@ -132,7 +132,7 @@ The trim array, the drivers and the followers are drawn by their own scripts in 
 
 **Enable wiring.** OUTBUF grew from 8 to 11.94 um for its pull-down and inverter, which would have reached the vss stacks and the a and b risers east of it. The followers moved 4 um west, and the bias line and the a and b taps now run in the 2 um between them and the trim array, in the same order as before. The wiring on a and b rose from 2.3 and 2.2 fF to 3.0 and 2.8 fF (`make wires`), and the trim target moved from −3.1161 to −3.1157 dB (`make trim-target`, 2026-12-24). en leaves the west edge beside clk4 and rst_n for the phase generator's pin, climbs a Metal4 riser west of the blocks to a Metal3 run above CMBUF, and comes down a Metal4 riser east of the followers, with a stub to CMBUF's pin. ibias now goes to CMBUF's switch, and CMBUF's bias line feeds the followers. DRC and LVS of the macro passed at the first run of the new script (`signoff run signoff/punctra_macro.toml --only drc,lvs`, 2026-12-24).
 
-**Standby of the macro.** The first standby run on the macro's extraction, with the routed block of commit 3b729ed, missed at ff, 105 C and 1.32 V: 1.36 uA with clk4 at 20 MHz and 0.94 uA with it stopped. With the smaller block of commit 8814e7b (Phase generator, below) it reads 0.91 and 0.49 uA there and 0.41 and 0.02 uA at fast_cold itself (`signoff sim signoff/punctra_macro.toml standby --corner fast_cold`, 2026-12-24). About 0.32 uA of the clocked figure is the clock gate's own clock inverters, which is why the margin stays near 10%. The first standby decks started in standby, and their operating point with every switch open converged only through ngspice's transient fallback, and at slow_cold not at all ("Transient op failed, timestep too small", the clean-clone CI run of commit 9d73559, 2026-12-24). The decks now start in operation with the capacitors at VDD/4, as idd does, and pull en low at 0.5 us, which also follows the chip's own sequence. The current is averaged from 2 to 3 us with the clock running and from 4 to 5 us after it stops, and any node that is still settling then only adds to it.
+**Standby of the macro.** The first standby run on the macro's extraction, with the routed block of commit 3b729ed, missed at ff, 105 C and 1.32 V: 1.36 uA with clk4 at 20 MHz and 0.94 uA with it stopped. With the smaller block of commit 8814e7b (Phase generator, below) it read 0.91 and 0.49 uA there, and with the decks started in operation (below) 0.88 and 0.47 uA, against 0.41 and 0.01 uA at fast_cold itself (`signoff sim signoff/punctra_macro.toml standby --corner slow_cold,fast_cold,typ,slow_hot`, 2026-12-24). About 0.32 uA of the clocked figure is the clock gate's own clock inverters, which is why the margin stays near 10%. The first standby decks started in standby, and their operating point with every switch open converged only through ngspice's transient fallback, and at slow_cold not at all ("Transient op failed, timestep too small", the clean-clone CI run of commit 9d73559, 2026-12-24). The decks now start in operation with the capacitors at VDD/4, as idd does, and pull en low at 0.5 us, which also follows the chip's own sequence. The macro's operating point needs that .ic too, and signoff renames the extraction's nets in a plain deck (xcore.top0 became xcore_top0, which the netlist does not have), so the macro's standby deck is written by benches/standby_macro.tcl as macro_tone's decks are. The current is averaged from 2 to 3 us with the clock running and from 4 to 5 us after it stops, and any node that is still settling then only adds to it.
 
 **Time step at the clock gate.** With the routed block of commit 3b729ed, where clk4 drove the clock gate and the gate a tree of three buffers, the macro_tone run at f0 + 1 MHz stopped at 5.13 us with "Timestep too small ... trouble with node clk4" (`signoff sim signoff/punctra_macro.toml macro_tone --corner typ`, 2026-12-24). With the block of commit 8814e7b the same command ran through at typ (gain at f0 −2.33 dB, 0.080 mA, 650 CPU s). We did not find what the first block did to the clock node, so a recurrence would show as a failed macro_tone run.
 
