@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - A runt or missing clock edge in a counter with a separate decode can leave two adjacent phases high for a period.
      - minor
      - The phase generator is a one-hot ring whose next state is decoded from its lowest set bit, so any state becomes exactly one phase at the next edge. Reset clears it.
-     - Row logic_bench: every one of the 16 start states and 80 resets from a fixed seed, 1672 cycles checked, no failure. The planted ring without its self-correction (tests/faults/ring_no_correction.patch) is caught by it (``signoff run``, 2026-12-23).
+     - Row logic_bench: every one of the 16 start states and 80 resets from a fixed seed, 1672 cycles checked, no failure, and with en driven against clk4 as well 2655 cycles (clean-clone CI run of commit b1cbc4e, 2026-12-24). The planted ring without its self-correction (tests/faults/ring_no_correction.patch) is caught by it (``signoff run``, 2026-12-23).
    * - R2-1
      - Skew between the routed phase outputs (150 ps of ph0 falling after ph1 rising) turns the 100 ps gap into a 50 ps overlap, about a 2.4% image at 20 kHz offset. d_cosim switches every output at the same instant, so no bench sees it.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wit
      - Once the core is drawn its schematic loses the 50 fF of estimated wiring on a and b, and the wiring from the core to RTRIM and the followers is in no netlist. Each 10 fF lost makes the benches narrow against silicon.
      - serious
      - spice/punctra_wires.spice carried an estimate between the drawn core and the other blocks (50 fF on a and b, 20 fF on each phd line) until the macro was assembled. It now holds the wiring of the macro's own extraction (2.3 fF on a, 2.2 fF on b, 0.4 fF between them, and the phd, ph and output lines), written by spice/wires.tcl. The top level of the leaf-by-leaf runs, the phase benches and the Cp fixture of switch_rsw include it.
-     - Row switch_node_cp (Cp at most 150 fF): 144.9 fF worst with every leaf drawn and the estimate (clean-clone CI run of commit 4dd1eb9), 98.0 fF worst (slow_cold) with the wiring from the macro's extraction (clean-clone CI run of commit 5024047, 2026-12-23). The rebuilt check of ``signoff/punctra_macro.toml`` fails when spice/punctra_wires.spice differs from what the current layout gives, and the macro's locked row macro_gain_f0 runs the whole extraction (−2.38 dB worst, within 0.01 dB of the leaf-by-leaf runs).
+     - Row switch_node_cp (Cp at most 150 fF): 144.9 fF worst with every leaf drawn and the estimate (clean-clone CI run of commit 4dd1eb9), 98.0 fF worst (slow_cold) with the wiring from the macro's extraction (clean-clone CI run of commit 5024047, 2026-12-23), and 98.6 fF once the followers moved for their enable devices (clean-clone CI run of commit b1cbc4e, 2026-12-24). The rebuilt check of ``signoff/punctra_macro.toml`` fails when spice/punctra_wires.spice differs from what the current layout gives, and the macro's locked row macro_gain_f0 runs the whole extraction (−2.38 dB worst, within 0.01 dB of the leaf-by-leaf runs).
    * - DR-11
      - The trim on transistors at typical is a make target of about sixteen serial runs, so a model target 0.05 dB off would go unseen in CI.
      - minor

@@ -23,53 +23,60 @@ The whole diagram is one layout (layout/punctra.tcl): the five drawn leaves, the
 
 ## Results
 
-From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-24 (commit a89b6ac, 253 passed, 0 failed, 1691 s of wall time with nothing else on the machine; the runs of commits 5024047 and b95807e printed the same table), worst over the corners typ, slow_cold, slow_hot and fast_cold. All seven configurations end SIGNOFF PASS: the macro (signoff/punctra_macro.toml, DRC, LVS, extraction, LEF and its rows), the whole filter run leaf by leaf (signoff/punctra.toml), and each drawn leaf alone. The Netlist column says where each figure comes from. "Whole macro" is the macro's own extraction with every block in transistors, the phase generator included. "Every leaf extracted" is each leaf's own extraction, joined by the top level with the wiring from the macro's extraction and the phase generator's RTL through d_cosim. Every extraction keeps one device per transistor with all of Magic's capacitance (`make extract`). The model takes its parameters from block runs on the leaves' extractions at the same corner and sample. The open item of signoff/pending is the enable mode, which is not built yet.
+From the `signoff run` of every configuration inside `.ci/run` on a clean clone, 2026-12-24 (commit b1cbc4e, 255 passed, 0 failed, 3054 s of wall time beside the characteristics runs of make characteristics), worst over the corners typ, slow_cold, slow_hot and fast_cold. All seven configurations end SIGNOFF PASS: the macro (signoff/punctra_macro.toml, DRC, LVS, extraction, LEF and its rows), the whole filter run leaf by leaf (signoff/punctra.toml), and each drawn leaf alone. The Netlist column says where each figure comes from. "Whole macro" is the macro's own extraction with every block in transistors, the phase generator included. "Every leaf extracted" is each leaf's own extraction, joined by the top level with the wiring from the macro's extraction and the phase generator's RTL through d_cosim. Every extraction keeps one device per transistor with all of Magic's capacitance (`make extract`). The model takes its parameters from block runs on the leaves' extractions at the same corner and sample. signoff/pending holds no open item.
 
 | Figure | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
 | Gain at f0 at the outputs | ≥ −3.5 dB | −2.38 dB | fast_cold | whole macro |
 | Rejection at f0 − 1 MHz | ≥ 24 dB | 28.9 dB | slow_cold | whole macro |
 | Rejection at f0 + 1 MHz | ≥ 24 dB | 27.0 dB | fast_cold | whole macro |
-| Supply current, clk4 at 16 MHz | ≤ 0.35 mA | 0.083 mA | typ | whole macro |
+| Supply current, clk4 at 16 MHz | ≤ 0.35 mA | 0.080 mA | typ | whole macro |
+| Standby current, en low, clk4 at 20 MHz, 10 uA sink on ibias | ≤ 1 uA (ours) | 0.41 uA | fast_cold | whole macro |
+| Standby current, the same at 105 C | ≤ 1 uA (ours) | 0.88 uA | fast at 105 C | whole macro |
+| Standby current, en low, clk4 stopped | ≤ 1 uA (ours) | 0.012 uA | slow_hot | whole macro |
+| Standby current, the same at 105 C | ≤ 1 uA (ours) | 0.47 uA | fast at 105 C | whole macro |
 | Gain at f0 at the outputs | ≥ −3.5 dB | −2.39 dB | fast_cold | every leaf extracted |
 | Rejection at f0 − 1 MHz | ≥ 24 dB | 28.9 dB | slow_cold | every leaf extracted |
 | Rejection at f0 + 1 MHz | ≥ 24 dB | 27.0 dB | fast_cold | every leaf extracted |
 | Gain at f0, 5 mismatch samples | ≥ −3.5 dB | −2.28 dB | slow_cold | every leaf extracted |
 | Rejection at f0 − 1 MHz, 5 mismatch samples | ≥ 24 dB | 28.9 dB | slow_cold | every leaf extracted |
 | Rejection at f0 + 1 MHz, 5 mismatch samples | ≥ 24 dB | 27.0 dB | slow_cold | every leaf extracted |
-| Supply current | ≤ 0.35 mA | 0.078 mA | typ | every leaf extracted, phase generator synthesised on standard cells |
+| Supply current | ≤ 0.35 mA | 0.079 mA | typ | every leaf extracted, phase generator synthesised on standard cells |
+| Standby current, clk4 at 20 MHz, and at 105 C | ≤ 1 uA (ours) | 0.30 and 0.75 uA | fast_cold, fast at 105 C | every leaf extracted, phase generator synthesised on standard cells |
+| Standby current, clk4 stopped, and at 105 C | ≤ 1 uA (ours) | 0.011 and 0.43 uA | slow_hot, fast at 105 C | every leaf extracted, phase generator synthesised on standard cells |
+| Wake-up, tone within 0.1 dB after en rises, from a discharged and from a held standby | ≤ 25 us (ours) | 18.75 and 1.25 us | slow_cold | every leaf extracted |
 | Response near f0 against the closed form | ≤ 0.5 dB | 0.18 dB | typ | every leaf extracted |
 | CMBUF phase margin with its real load | ≥ 60° | 74.8° | fast_cold | extracted CMBUF alone |
-| Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 78.4 to 81.1 kHz | slow at 105 C, 1.08 V; typ at −40 C, 1.32 V | model |
+| Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 78.5 to 81.2 kHz | slow at 105 C, 1.08 V; typ at −40 C, 1.32 V | model |
 | Bandwidth at code 0, 27 C, 1.2 V | ≥ 80 kHz | 83.6 kHz | slow | model |
 | Bandwidth at code 31, 27 C, 1.2 V | ≤ 80 kHz | 71.9 kHz | fast_cold | model |
 | Largest bandwidth step between codes | ≤ 5% | 2.71% | fast_cold | model |
 | Bandwidth trimmed with Cp 25 fF below or above its block run | 72 to 88 kHz | 79.1 and 81.5 kHz | slow_cold, fast_cold | model |
-| Image rejection, 10 mismatch samples | ≥ 40 dB (stretch 50) | 68.5 dB | slow_cold | model |
-| Model against transistors, ratio of f0 + 40 kHz to f0 | ≤ 0.4 dB | 0.028 dB | fast_cold | model, every leaf extracted |
+| Image rejection, 10 mismatch samples | ≥ 40 dB (stretch 50) | 68.1 dB | slow_cold | model |
+| Model against transistors, ratio of f0 + 40 kHz to f0 | ≤ 0.4 dB | 0.028 dB | slow_cold | model, every leaf extracted |
 | Model against transistors, mean of both side ratios | ≤ 0.05 dB | 0.020 dB | slow_hot | model, every leaf extracted |
-| Model against transistors, gain at f0 | ≤ 0.1 dB | 0.026 dB | fast_cold | model, every leaf extracted |
+| Model against transistors, gain at f0 | ≤ 0.1 dB | 0.027 dB | fast_cold | model, every leaf extracted |
 | Model's trim code nearest on the transistors | code 11 | code 11 | typ | every leaf extracted |
-| Bandwidth on the transistors at the model's code | 72 to 88 kHz | 80.2 kHz | typ | every leaf extracted |
+| Bandwidth on the transistors at the model's code | 72 to 88 kHz | 80.3 kHz | typ | every leaf extracted |
 | Gain at f0 = 1 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.04 dB | slow_cold | every leaf extracted |
 | Gain at f0 = 5 MHz, code trimmed at 4 MHz | ≥ −3.5 dB | −2.46 dB | fast_cold | every leaf extracted |
 | Bandwidth at f0 = 1 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 76.6 kHz | slow_hot | every leaf extracted |
-| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 81.5 kHz | fast_cold | every leaf extracted |
+| Bandwidth at f0 = 5 MHz, code trimmed at 4 MHz | 72 to 88 kHz | 81.6 kHz | fast_cold | every leaf extracted |
 | Core alone, gain at f0 from two legs to a and b | ≥ −3.5 dB | −2.08 dB | fast_cold | extracted core alone |
 | Trim array alone, largest step of leg resistance | ≤ 5% | 2.85% | fast_cold | extracted trim array alone |
-| Drivers alone, gap between phases at the switch gates | ≥ 0 ps (ours ≥ 100 ps) | 195 ps | fast_cold | extracted drivers and core |
+| Drivers alone, gap between phases at the switch gates | ≥ 0 ps (ours ≥ 100 ps) | 191 ps | fast_cold | extracted drivers and core |
 | Follower alone, gain at 4 MHz into 1 pF | ≥ −0.6 dB | −0.20 dB | slow_hot | extracted follower alone |
-| Switch-node capacitance Cp, wiring from the macro's extraction | ≤ 150 fF | 98.0 fF | slow_cold | every leaf extracted |
+| Switch-node capacitance Cp, wiring from the macro's extraction | ≤ 150 fF | 98.6 fF | slow_cold | every leaf extracted |
 | Spread of C between the four capacitors | ≤ 0.2% | 0.013% | fast_cold | extracted core alone |
 | Switch resistance | ≤ 200 Ω | 143 Ω | slow_cold | extracted core alone |
 | Bypass switch resistance of the trim array | ≤ 123 Ω | 98.8 Ω | slow_cold | extracted trim array alone |
-| Break-before-make gap at the switch gates, 5 mismatch samples | ≥ 100 ps | 191 ps | fast_cold | extracted drivers and core |
-| Phase generator bench: failed checks, checked cycles | 0, ≥ 1000 | 0, 1672 | Icarus | RTL with the model |
-| Unknown outputs after reset | 0 | 0 | Icarus | RTL |
-| Router violations, setup and hold slack at slow and fast (20 MHz, 5% derate) | 0, ≥ 0 ns | 0; setup 39.8 ns, hold 0.185 ns | fast for hold | routed sg13g2_stdcell |
-| Routed phase skew, fall of one phase after the next one rises | ≤ 47.7 ps | 0.02 ps | fast | routed sg13g2_stdcell |
+| Break-before-make gap at the switch gates, 5 mismatch samples | ≥ 100 ps | 186 ps | fast_cold | extracted drivers and core |
+| Phase generator bench: failed checks, checked cycles | 0, ≥ 1000 | 0, 2655 | Icarus | RTL with the model, en driven against clk4 |
+| Unknown outputs after reset and after en falls | 0 | 0 | Icarus | RTL |
+| Router violations, setup and hold slack at slow and fast (20 MHz, 5% derate) | 0, ≥ 0 ns | 0; setup 39.6 ns, hold 0.216 ns | slow for setup, fast for hold | routed sg13g2_stdcell |
+| Routed phase skew, fall of one phase after the next one rises | ≤ 47.7 ps | 33.2 ps | slow | routed sg13g2_stdcell |
 
-The macro is 640 x 474 um (303,360 um²), of which the core's 160,000 um² of MIM is 53%, and that MIM is 92% of the kit's recommended total of 174,800 um² for a whole chip. The wiring between the leaves is small beside the estimate it replaced: 2.3 fF on a and 2.2 fF on b against 50 fF, so Cp fell from 144.9 to 98.0 fF, the gain rose by about 0.25 dB, and the trim target moved to −3.1161 dB, with codes 2, 11 and 23 at slow, typical and fast. The macro's figures agree with the leaf-by-leaf runs within 0.01 dB at every corner. The pictures of the macro and of every leaf are in doc/ (`make layout-png`). The datasheet is doc/datasheet.md.
+The macro is 640 x 474 um (303,360 um²), of which the core's 160,000 um² of MIM is 53%, and that MIM is 92% of the kit's recommended total of 174,800 um² for a whole chip. The wiring between the leaves is small beside the estimate it replaced: 3.0 fF on a and 2.8 fF on b against 50 fF, so Cp is 98.6 fF against 144.9 fF with the estimate, and the trim target is −3.1157 dB, with codes 2, 11 and 23 at slow, typical and fast. The macro's figures agree with the leaf-by-leaf runs within 0.01 dB at every corner. The pictures of the macro and of every leaf are in doc/ (`make layout-png`). The datasheet is doc/datasheet.md.
 
 Runs outside CI are recorded in doc/records.md, among them the production trim on the macro's extraction at typical (`make trim-transistors`), the power-up run on it at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`), the image against the model's own circuit with ideal switches (`make image-ideal`) and on the transistors (`make image-transistors`), the substitutions in the model's gap (`make substitutions`) and the datasheet's curves (`make plots`).
 

@@ -39,7 +39,7 @@ The capacitors charge to the common mode through the legs when reset is released
 
 ### Standby
 
-en low puts the macro in standby, whatever rst_n is. The kit's clock gate (sg13g2_slgcp_1) stops clk4 at the phase generator's input and the ring is cleared, so every switch opens and each capacitor keeps its charge. Inside CMBUF a switch opens the path from the ibias pin to the internal bias line, which is then pulled to vdd, so no PMOS current source conducts and the chip's sink draws nothing through the macro. A switch at the foot of the VDD/4 divider opens it, and both outputs are pulled to vss, where the followers stay off. vcm and the coil's centre tap float.
+en low puts the macro in standby, whatever rst_n is. The kit's clock gate (sg13g2_slgcp_1) stops clk4 at the phase generator's input and the ring is cleared, so every switch opens and each capacitor keeps its charge. Inside CMBUF a switch opens the path from the ibias pin to the internal bias line, which is then pulled to vdd, so no PMOS current source conducts and the chip's sink draws nothing through the macro. A switch at the foot of the VDD/4 divider opens it, and both outputs are pulled to vss, where the followers stay off. vcm and the coil's centre tap float. With the 10 uA sink still on ibias the macro then draws 0.33 uA at typ with clk4 at 20 MHz, most of it in the clock gate's own clock inverters, and 6 nA with clk4 stopped. Leakage peaks on the fast corner at 105 C, where the figures are 0.88 and 0.47 uA.
 
 After en rises, the ring starts with phase 0 at the first clk4 edge that passes the gate, so a release close to a clock edge delays the start by at most one cycle. The output tone is back within 0.1 dB of its final amplitude 1.25 us after en rises from 10 us of standby, while the capacitors still hold their charge, and 18.75 us after a standby long enough to discharge the capacitors and vcm (whole filter at slow_cold, rows wakeup_held and wakeup).
 
@@ -47,40 +47,44 @@ The trim code must be held static. Code 0 bypasses every unit segment (the lowes
 
 ## Electrical characteristics
 
-At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from the `signoff run` of every configuration in the clean-clone CI run of commit a89b6ac on 2026-12-24 (the run of commit 5024047 printed the same digits), except the noise (the noise bench, 2026-12-23). "Macro" figures come from the macro's own extraction with every block in transistors, the phase generator included. The other transistor figures take each leaf from its own extraction, joined by the top level with the wiring from the macro's extraction, and model figures take their parameters from block runs on the same netlists.
+At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over the corners typ (tt, 1.2 V, 27 C), slow_cold (ss with high R and C, 1.08 V, −40 C), slow_hot (the same at 105 C) and fast_cold (ff with low R and C, 1.32 V, −40 C), with the code from the production trim at 27 C and 1.2 V. Least is the smallest value over the corners and worst the one nearest its limit. Every figure is from the `signoff run` of every configuration in the clean-clone CI run of commit b1cbc4e on 2026-12-24, except the noise (the noise bench, 2026-12-23) and the characteristics below. "Macro" figures come from the macro's own extraction with every block in transistors, the phase generator included. The other transistor figures take each leaf from its own extraction, joined by the top level with the wiring from the macro's extraction, and model figures take their parameters from block runs on the same netlists.
 
 | Parameter | Condition | Limit | Least | Typical | Worst | From |
 |---|---|---|---|---|---|---|
 | Gain at f0, inp − inn to outp − outn | | ≥ −3.5 dB | −2.38 dB | −2.33 dB | −2.38 dB (fast_cold) | macro |
 | Rejection at f0 − 1 MHz | | ≥ 24 dB | 28.9 dB | 29.1 dB | 28.9 dB (slow_cold) | macro |
 | Rejection at f0 + 1 MHz | | ≥ 24 dB | 27.0 dB | 27.1 dB | 27.0 dB (fast_cold) | macro |
-| Supply current, clock running | typ, clk4 at 16 MHz, 10 uA bias | ≤ 0.35 mA | | 0.083 mA | | macro |
+| Supply current, clock running | typ, clk4 at 16 MHz, 10 uA bias | ≤ 0.35 mA | | 0.080 mA | | macro |
+| Standby current, clk4 at 20 MHz | en low, 10 uA sink on ibias | ≤ 1 uA (ours) | 0.29 uA | 0.33 uA | 0.41 uA (fast_cold), 0.88 uA (fast at 105 C) | macro |
+| Standby current, clk4 stopped | en low, 10 uA sink on ibias | ≤ 1 uA (ours) | 0.7 nA | 5.8 nA | 12 nA (slow_hot), 0.47 uA (fast at 105 C) | macro |
+| Wake-up, output tone within 0.1 dB of its final amplitude | slow_cold, after a standby that discharged the capacitors and vcm | ≤ 25 us (ours) | | | 18.75 us | transistors |
+| Wake-up, the same | slow_cold, after 10 us of standby | ≤ 25 us (ours) | | | 1.25 us | transistors |
 | Gain at f0 | 5 mismatch samples, slow_cold | ≥ −3.5 dB | −2.28 dB | | −2.28 dB | transistors |
-| −3 dB bandwidth after trim | code held, −40 to 105 C, 1.08 to 1.32 V | 72 to 88 kHz | 78.4 kHz | 80.1 to 80.5 kHz (27 C) | 78.4 kHz (ss, 105 C, 1.08 V) | model |
+| −3 dB bandwidth after trim | code held, −40 to 105 C, 1.08 to 1.32 V | 72 to 88 kHz | 78.5 kHz | 80.2 to 80.5 kHz (27 C) | 78.5 kHz (ss, 105 C, 1.08 V) | model |
 | Bandwidth at code 0 | 27 C, 1.2 V | ≥ 80 kHz | 83.6 kHz | 100.7 kHz | 83.6 kHz (ss) | model |
 | Bandwidth at code 31 | 27 C, 1.2 V | ≤ 80 kHz | 49.3 kHz | 59.0 kHz | 71.9 kHz (ff) | model |
 | Largest bandwidth step between codes | 27 C, 1.2 V | ≤ 5% | 2.37% | 2.43% | 2.71% (ff) | model |
-| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 68.5 dB | | 68.5 dB | model |
-| Bandwidth on transistors at the trimmed code | typ | 72 to 88 kHz | | 80.2 kHz | | transistors |
+| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 68.1 dB | | 68.1 dB | model |
+| Bandwidth on transistors at the trimmed code | typ | 72 to 88 kHz | | 80.3 kHz | | transistors |
 | Deviation from G0/(1 + j2π(f − f0)RC) within ±80 kHz | typ | ≤ 0.5 dB | | 0.18 dB | | transistors |
-| vcm against VDD/4 | 1 pF load | ±15 mV | 0.48 mV | 2.41 mV | 5.98 mV (slow_cold) | transistors |
+| vcm against VDD/4 | 1 pF load | ±15 mV | 0.72 mV | 2.65 mV | 6.22 mV (slow_cold) | transistors |
 | Phase margin of the vcm buffer | 1 pF, and the coil with the trimmed legs | ≥ 60° | 74.8° | 76.3° | 74.8° (fast_cold) | transistors |
-| Switch-node capacitance Cp | every switch open | ≤ 150 fF | 97.2 fF | 97.2 fF | 98.0 fF (slow_cold) | transistors |
-| Break-before-make gap at the switch gates | | ≥ 100 ps | 195.3 ps | 315.8 ps | 195.3 ps (fast_cold) | transistors |
+| Switch-node capacitance Cp | every switch open | ≤ 150 fF | 97.8 fF | 97.8 fF | 98.6 fF (slow_cold) | transistors |
+| Break-before-make gap at the switch gates | | ≥ 100 ps | 190.9 ps | 310.9 ps | 190.9 ps (fast_cold) | transistors |
 | In-band noise density at outp − outn | | | 28.6 nV/√Hz | 34.1 nV/√Hz | 40.1 nV/√Hz (slow_hot) | estimate, see Noise |
 
 The macro's figures agree with those of the leaves run one by one in the same CI run within 0.01 dB at every corner:
 
 | Corner | Code | Gain at f0, macro | Gain at f0, leaves | Rejection at f0 − 1 MHz, macro and leaves | Rejection at f0 + 1 MHz, macro and leaves | Supply current, macro |
 |---|---|---|---|---|---|---|
-| typ | 11 | −2.330 dB | −2.334 dB | 29.05 and 29.05 dB | 27.06 and 27.06 dB | 0.083 mA |
-| slow_cold | 2 | −2.268 dB | −2.273 dB | 28.91 and 28.92 dB | 27.03 and 27.03 dB | 0.079 mA |
-| slow_hot | 2 | −2.283 dB | −2.285 dB | 29.11 and 29.12 dB | 27.24 and 27.24 dB | 0.080 mA |
-| fast_cold | 23 | −2.382 dB | −2.385 dB | 29.02 and 29.01 dB | 26.99 and 26.98 dB | 0.086 mA |
+| typ | 11 | −2.329 dB | −2.337 dB | 29.06 and 29.05 dB | 27.06 and 27.05 dB | 0.080 mA |
+| slow_cold | 2 | −2.265 dB | −2.276 dB | 28.91 and 28.91 dB | 27.03 and 27.02 dB | 0.077 mA |
+| slow_hot | 2 | −2.280 dB | −2.288 dB | 29.11 and 29.12 dB | 27.24 and 27.23 dB | 0.078 mA |
+| fast_cold | 23 | −2.381 dB | −2.389 dB | 29.02 and 29.01 dB | 26.99 and 26.98 dB | 0.083 mA |
 
-The macro's supply current holds the phase generator as its routed standard cells in transistors. The leaves' idd bench, with the phase generator as Yosys maps it at typical (without the routed block's clock tree and port buffers), reads 0.078 mA, 4.5 uA less.
+The macro's supply current holds the phase generator as its routed standard cells in transistors. The leaves' idd bench, with the phase generator as Yosys maps it at typical (without the routed block's port buffers), reads 0.079 mA, 1.3 uA less.
 
-With the code held from 27 C and 1.2 V the band stays between 78.4 and 81.1 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 2, 11 and 23 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 40.7 dB, so the gap must never close (see the clock under Connecting the macro).
+With the code held from 27 C and 1.2 V the band stays between 78.5 and 81.2 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 2, 11 and 23 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 40.7 dB, so the gap must never close (see the clock under Connecting the macro).
 
 ### Bandwidth against f0
 
@@ -88,10 +92,10 @@ The trim holds the band at 4 MHz. Away from it the charge sharing changes with f
 
 | Corner | Code | Band at f0 = 1 MHz | Band at f0 = 5 MHz | Gain at 1 MHz | Gain at 5 MHz |
 |---|---|---|---|---|---|
-| typ | 11 | 78.2 kHz | 80.8 kHz | −2.02 dB | −2.40 dB |
+| typ | 11 | 78.2 kHz | 80.9 kHz | −2.02 dB | −2.41 dB |
 | slow_cold | 2 | 78.3 kHz | 80.1 kHz | −2.04 dB | −2.31 dB |
-| slow_hot | 2 | 76.6 kHz | 78.5 kHz | −2.03 dB | −2.33 dB |
-| fast_cold | 23 | 78.5 kHz | 81.5 kHz | −2.03 dB | −2.46 dB |
+| slow_hot | 2 | 76.6 kHz | 78.5 kHz | −2.03 dB | −2.34 dB |
+| fast_cold | 23 | 78.5 kHz | 81.6 kHz | −2.03 dB | −2.46 dB |
 
 ## Curves
 
@@ -118,7 +122,7 @@ The bandwidth is trimmed once per part at 27 C and 1.2 V with f0 = 4 MHz (clk4 a
 3. Binary-search the code: the ratio falls as the code rises. Keep the largest code whose ratio is at or above the target and the smallest code below it.
 4. Of those two codes, keep the one whose ratio is nearer the target, the lower code on a tie, and write it to the part.
 
-The target is −3.1161 dB, the ratio of a response exactly 80 kHz wide on the model at typical with every leaf drawn and the wiring from the macro's extraction (`make trim-target`, 2026-12-23). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistors at typical the model's code 11 is the nearest of it and its two neighbours, with a band of 80.2 kHz (trim_check in the same CI run). The whole search on the macro's extraction with every block in transistors, the phase generator included, also keeps code 11 at typical: its ratio is −3.1078 dB, 0.008 dB above the target, and the band is 80.31 kHz from the two ratios and 80.36 kHz from a fit of six tones (`make trim-transistors`, 2026-12-24, doc/records.md).
+The target is −3.1157 dB, the ratio of a response exactly 80 kHz wide on the model at typical with every leaf drawn, the enable devices in place and the wiring from the macro's extraction (`make trim-target`, 2026-12-24). A search takes five or six codes. A ratio that does not fall with the code points to a stuck or swapped trim bit and fails the part. On the transistors at typical the model's code 11 is the nearest of it and its two neighbours, with a band of 80.2 kHz (trim_check in the same CI run). The whole search on the macro's extraction with every block in transistors, the phase generator included, also keeps code 11 at typical: its ratio is −3.1078 dB, 0.008 dB above the target, and the band is 80.31 kHz from the two ratios and 80.36 kHz from a fit of six tones (`make trim-transistors`, 2026-12-24, doc/records.md).
 
 ## Noise
 
