@@ -159,14 +159,38 @@ proc ::wholefilter::use_macro {} {
     set macro 1
 }
 
+# Options of a tone deck: the capacitance on each output, a tone on vdd as
+# its amplitude and frequency (none by default), and the largest time step
+proc ::wholefilter::deck_options {options} {
+    set result [dict create load 1e-12 supply {} step 2e-9]
+    dict for {key value} $options {
+        if {![dict exists $result $key]} {
+            error "unknown tone deck option \"$key\", expected one of [dict keys $result]"
+        }
+        dict set result $key $value
+    }
+    ::punctra::require_positive LOAD [dict get $result load]
+    ::punctra::require_positive STEP [dict get $result step]
+    set supply [dict get $result supply]
+    if {[llength $supply] != 0 && [llength $supply] != 2} {
+        error "a supply tone is an amplitude and a frequency, got \"$supply\""
+    }
+    foreach value $supply {
+        ::punctra::require_positive SUPPLY $value
+    }
+    return $result
+}
+
 # Whole-filter transient deck with up to three tones and clk4 at four times F0 (4 MHz
-# unless given); returns the deck and the wrdata file it writes
-proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}} {
+# unless given); returns the deck and the wrdata file it writes. OPTIONS is a
+# dict of the keys of deck_options.
+proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""} {options {}}} {
     variable root
     variable first_edge
     variable reset_release
     variable netlist
     variable top
+    set options [deck_options $options]
     set cells [expr {$netlist eq "" ? [::punctra::env NETLIST] : $netlist}]
     set f0 [centre $f0]
     set clock_period [expr {1.0 / (4.0 * $f0)}]
@@ -199,6 +223,16 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
         append trim "vtrim$bit trim$bit 0 \{$level*vdd\}\n"
     }
 
+    # clk4, reset and the trim pins stay at the corner's supply when vdd
+    # carries a tone, as if driven from a clean supply elsewhere on the chip
+    set supply "vdd vdd 0 \{vdd\}"
+    if {[llength [dict get $options supply]] == 2} {
+        lassign [dict get $options supply] ripple ripple_freq
+        set supply "vdd vdd 0 dc \{vdd\} sin(\{vdd\} $ripple $ripple_freq)"
+    }
+    set load [dict get $options load]
+    set step [dict get $options step]
+
     set stop [expr {$settle + $window}]
     set out [file join $dir $name.txt]
     set deck "* Punctra whole filter, $name
@@ -206,7 +240,7 @@ proc ::wholefilter::tone_deck {name parameters code tones settle window {f0 ""}}
 .include $cells
 [views $top].include $root/benches/coil.inc
 
-vdd vdd 0 {vdd}
+$supply
 vclk clksrc 0 pulse(0 {vdd} [expr {$first_edge - 100e-12}] 200p 200p [expr {$clock_period / 2 - 200e-12}] $clock_period)
 rclk clksrc clk4 50
 vrst rstsrc 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 200e-12}] {vdd})
@@ -215,13 +249,13 @@ $trim
 ibias ibias 0 10u
 xcoil inp inn vcm punctra_coil$coil
 xdut inp inn outp outn vcm clk4 rst_n trim4 trim3 trim2 trim1 trim0 ibias vdd 0 punctra
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 $load
+cloadn outn 0 $load
 .ic$ic
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.a) v(xdut.b) i(vdd)
-tran 0.5n $stop 0 2n
+tran [expr {min(0.5e-9, $step)}] $stop 0 $step
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
