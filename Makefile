@@ -9,7 +9,7 @@ CELLS := punctra_rtrim punctra_core punctra_predrv punctra_cmbuf punctra_outbuf
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: FORCE all netlists rtl model phasegen-cells phasegen-block layout extract layout-png test tcltest signoff configs clean trim-transistors trim-target image-ideal image-transistors substitutions crossings powerup routed-delays plots wires views
+.PHONY: FORCE all netlists rtl model phasegen-cells phasegen-block layout extract layout-png test tcltest signoff configs clean trim-transistors trim-target image-ideal image-transistors substitutions crossings powerup routed-delays plots wires views characteristics
 
 all: netlists rtl model phasegen-cells layout extract views
 
@@ -235,6 +235,28 @@ crossings: all
 powerup: all
 	signoff sim signoff/punctra_macro.toml powerup --corner slow_cold --samples 0 \
 	  --out $(BUILD)/signoff/powerup
+
+# Characteristics for the chip's integrator on the whole filter, every leaf
+# extracted, outside CI: two-tone intermodulation, compression, supply
+# rejection and clock spurs, and the output load, then the supply and spurs
+# again with three mismatch samples at typ, since without mismatch only the
+# layout's own asymmetry reaches the differential output. Each bench runs up
+# to three ngspice at once, so signoff runs one bench at a time, and each
+# corner goes to its own folder and runs even when another has failed.
+# Recorded in doc/records.md.
+CHARACTERISTICS := linearity compression supply_spurs load
+CHARACTERISTICS_CORNERS := typ slow_cold slow_hot fast_cold
+
+characteristics: all
+	@status=0; for corner in $(CHARACTERISTICS_CORNERS); do \
+	  echo "signoff sim signoff/punctra.toml $(CHARACTERISTICS) --corner $$corner"; \
+	  signoff sim signoff/punctra.toml $(CHARACTERISTICS) --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/signoff/characteristics_$$corner || { echo "characteristics at $$corner failed"; status=1; }; \
+	done; \
+	echo "signoff sim signoff/punctra.toml supply_spurs --corner typ --samples 3"; \
+	signoff sim signoff/punctra.toml supply_spurs --corner typ --samples 3 -j 1 \
+	  --out $(BUILD)/signoff/characteristics_mismatch || { echo "supply_spurs with mismatch failed"; status=1; }; \
+	exit $$status
 
 # Trim target from the model at typical: the ratio of f0 + 40 kHz to f0 of a
 # response exactly 80 kHz wide. It is written into model/trim_target.tcl,
