@@ -272,3 +272,9 @@ The other ports are labelled the same way on their pin rectangles, and vdd and v
 **Phase gap of 0 ps from a stuck gate.** The known-answer test of the phase-gap measures holds one gate low and found that the deck printed gap_min_ps = 0 instead of failing: a crossing that ngspice could not measure was simply missing from the arithmetic. Every crossing now starts at −1, a crossing still at −1 afterwards counts as missing, and a run with a missing crossing prints no gap, so its row fails. Note that `<` in a control-block expression is a redirection in ngspice, so the comparisons are written with `lt`.
 
 **Turn-on level under mismatch.** The phase_gap bench finds the switch turn-on level on its own reference transistor, which takes its own mismatch draw. In the five samples at fast_cold (`signoff sim signoff/punctra.toml phase_gap --corner fast_cold --samples 5`, 2026-12-23) that level moved by 9 mV, which moves a gap by about 3 ps because the gates slew at about 3.6 mV/ps rising and 16 mV/ps falling (10 to 90%). The gaps themselves moved by up to 14 ps with the drivers' mismatch.
+
+**Intermodulation at the 2 ns step.** The first linearity run at typ read the third-order products of two tones of 100 mVpp at −64.0 dBc with the 2 ns largest step of the other whole-filter runs, and at −67.3 dBc with 0.2 ns. Between 50 and 100 mVpp the products rose by 2.4 to 2.5 dB per dB of input instead of 3. At 2 ns the outputs also carried −88 dBc at f0 ± 20 kHz, where no odd-order product of the two tones falls, and the input pins carried "products" 106 dB below the tones, so these were ngspice's own error. Scratch runs of the same decks at 0.5 ns read −67.3 dBc, within 0.04 dB of 0.2 ns, with the empty bins near −100 dBc, and at 0.2 ns the products rose by 3.0 dB per dB (2026-12-24). The linearity bench now runs at 0.5 ns and repeats the specified level at 0.2 ns at typ.
+
+**A 0.1 ns step stops at a clock edge.** The same two-tone deck with a largest step of 0.1 ns stopped with "Timestep too small" (a step of 1.25e-22 s) at a clk4 edge, at 2.0 us with a print step of 0.1 ns and at 3.0 us with 0.5 ns. At 0.2 ns it runs through, so 0.2 ns is the smallest step that the benches use.
+
+**Spur at f0 still building up.** The quiet run of supply_spurs reads a differential spur at f0, which lies in the band and builds up from the capacitors' start with the envelope time constant. Read after 16 us it was 1% below the value that later windows approach (scratch readings of the run's own file at typ), so the supply and quiet runs now settle 24 us, six time constants.
