@@ -1,6 +1,6 @@
 # Bench run times
 
-CPU seconds of one run of each bench on this machine, one thread for each ngspice run, with every leaf drawn and simulated on its merged extraction (one device per transistor, layout/extract_merged.tcl) and the wiring between the leaves from the macro's extraction. The command benches print `cpu_s`, the CPU time of the bench's own process and of every child that it waited for (ngspice, vvp, the flow), taken from the `.ci/run` of a clean clone on 2026-12-24 (commit a89b6ac) with nothing else on the machine. The deck benches were timed with `/usr/bin/time` around `signoff sim signoff/punctra.toml BENCH --corner typ --samples 0 -j 1` on the netlists of commit 4dd1eb9, so their figures include the second or two that signoff itself takes, and they were not timed again.
+CPU seconds of one run of each bench on this machine, one thread for each ngspice run, with every leaf drawn and simulated on its merged extraction (one device per transistor, layout/extract_merged.tcl) and the wiring between the leaves from the macro's extraction. The command benches print `cpu_s`, the CPU time of the bench's own process and of every child that it waited for (ngspice, vvp, the flow), taken from the `.ci/run` of a clean clone on 2026-12-24 (commit a89b6ac) with nothing else on the machine. The deck benches were timed with `/usr/bin/time` around `signoff sim signoff/punctra.toml BENCH --corner typ --samples 0 -j 1` on the netlists of commit 4dd1eb9, so their figures include the second or two that signoff itself takes, and they were not timed again. The figures of macro_tone, wakeup and the macro's standby deck are the cpu_s that they printed in the clean-clone CI run of commit b1cbc4e (2026-12-24), which shared the machine with the characteristics runs.
 
 | Bench | What one run holds | CPU s |
 |---|---|---|
@@ -11,10 +11,14 @@ CPU seconds of one run of each bench on this machine, one thread for each ngspic
 | model_trim | block runs at 27 C and 1.2 V and at the run's own supply and temperature, the trim, both −3 dB points at the held code and at codes 0 and 31, three tones at all 32 codes, and the trim with Cp ± 25 fF (28 runs per CI) | 35 to 43 |
 | model_image | block runs for the trim and at slow_cold, one model run of 80 us at f0 + 20 kHz with its tones integrated in continuous time, and two more with overlap | 11.9 to 13.8 |
 | trim_check | block runs, three transistor runs of three tones (33 us) at once, typ only | 655 |
-| macro_tone | block runs on the leaves for the trim and at the corner, the trim on the model, and the whole macro's extraction with the phase generator in transistors at f0 (12 us), f0 − 1 MHz and f0 + 1 MHz (6 us each), the three at once, with KLU | 777 (typ), 824 (slow_cold), 777 (slow_hot), 781 (fast_cold) |
+| macro_tone | block runs on the leaves for the trim and at the corner, the trim on the model, and the whole macro's extraction with the phase generator in transistors at f0 (12 us), f0 − 1 MHz and f0 + 1 MHz (6 us each), the three at once, with KLU | 795 (typ), 837 (slow_cold), 787 (slow_hot), 768 (fast_cold) |
 | logic_flow | the stock flow on the phase generator and OpenSTA at slow and fast | 45 |
 | core_tone | the extracted core with the drivers, one tone at f0 (20 us) | 43.1 to 45.0 |
 | idd | whole filter with the phase generator on standard cells, 3 us with the clock running | 41 |
+| standby | whole filter with the phase generator on standard cells, 5 us with en falling at 0.5 us, clk4 running and then stopped | not timed alone (about 110 s of wall time in the loaded CI run) |
+| standby (macro) | the same deck on the macro's extraction | 74 to 76 |
+| wakeup | block runs, two whole-filter runs of 57 us at once (a held and a discharged standby), slow_cold only | 955 |
+| characteristics | linearity, compression, supply_spurs and load (make characteristics, outside CI) | see Records |
 | phase_gap | phase generator, drivers and core, 850 ns | 36 |
 | phase_edges | the same path, one ring period (330 ns, 50 ps step), part of every set of block runs | 6 |
 | noise | three .noise runs with one phase held, and the leg and switch small-signal | 5 |
