@@ -86,6 +86,23 @@ The macro's supply current holds the phase generator as its routed standard cell
 
 With the code held from 27 C and 1.2 V the band stays between 78.5 and 81.2 kHz over supply, temperature and process on the model, inside the ±5% of the stretch goal as well. The trim range covers every process corner, and the codes chosen are 2, 11 and 23 at slow, typical and fast. With 10 ps of overlap at one phase boundary the image rejection would fall to 40.7 dB, so the gap must never close (see the clock under Connecting the macro).
 
+### Characteristics
+
+Figures beyond the specification's rows, on the whole filter with every leaf extracted at the production trim's code, from the characteristics records of 2026-12-24 on commit d6927b1 (doc/records.md, Characteristics). Worst is over the corners that were run.
+
+| Characteristic | Condition | Typical | Worst | Run |
+|---|---|---|---|---|
+| Input at 1 dB compression | one tone at f0 | 2.85 Vpp | 1.95 Vpp (slow_cold; typ and slow_cold run) | compression |
+| Output at 1 dB compression | the same | 1.94 Vpp | 1.34 Vpp (slow_cold) | compression |
+| Supply rejection at f0, differential | 10 mV peak on vdd, against the gain from the input | 77.7 dB | 76.7 dB (fast_cold) | supply_spurs |
+| Common-mode output from vdd at f0 | 10 mV peak on vdd | 124 uV | 163 uV (slow_hot) | supply_spurs |
+| Clock spur at 4·f0, common mode | no input | 639 uV | 1032 uV (slow_cold) | supply_spurs |
+| Clock spur at 4·f0, differential | no input | 2.5 uV | 4.6 uV (slow_cold) | supply_spurs |
+| Clock spur at 2·f0, differential and common mode | no input | 17 and 42 uV | 28 and 71 uV (slow_cold) | supply_spurs |
+| Spur at f0, differential | no input | 97 uV | 115 uV (fast_cold) | supply_spurs |
+
+Spurs are peak amplitudes at the outputs. The next stage should reject the common mode at 4·f0, which is about 60 dB below the wanted tone at typ and is the largest of them.
+
 ### Bandwidth against f0
 
 The trim holds the band at 4 MHz. Away from it the charge sharing changes with f0, and the band follows the table below with the code trimmed at 4 MHz (tuning bench, transistors, every leaf extracted, the same CI run). The gain at f0 stays between −2.02 and −2.46 dB over the range.

@@ -2,6 +2,34 @@
 
 Longer runs are make targets. Their figures are recorded here, misses too, with the run that made them. Each section says which design it ran on. The runs before 2026-12-23 were on the first cut (C = 100 pF, every block a schematic), and the later ones on the drawn core (C = 60 pF, extracted) with the other blocks as schematics. Since the model exists, every trim runs on the model with the target of `make trim-target`.
 
+## Characteristics (make characteristics benches, 2026-12-24, commit d6927b1)
+
+These runs measure what an integrator budgets a receive chain from, on the whole filter with every leaf from its own extraction, the wiring from the macro's extraction and the phase generator's RTL through d_cosim, at the production trim's code. They ran with `signoff sim signoff/punctra.toml BENCH --corner ... --samples 0` on commit d6927b1, the final design with the enable devices, beside the clean-clone CI run of commit fa277dc. make characteristics runs the same benches at all four corners one after the other, which takes about eight hours of CPU. In the time we had, supply_spurs ran at every corner and compression at typ and slow_cold. The rest is stated below each table.
+
+### Compression
+
+One tone at f0, its level stepped until the gain at f0 falls by 1 dB from the gain at 20 mVpp (compression bench).
+
+| Corner | Code | Small-signal gain | Gain change at 100 mVpp | Input at 1 dB compression | Output at 1 dB compression | Compression at a and b at that input |
+|---|---|---|---|---|---|---|
+| typ | 11 | −2.342 dB | −0.002 dB | 2.85 Vpp (0.07 dBV) | 1.94 Vpp | −0.24 dB |
+| slow_cold | 2 | −2.271 dB | −0.003 dB | 1.95 Vpp (−3.22 dBV) | 1.34 Vpp | −0.18 dB |
+
+The followers limit the range. At the 1 dB point the switch nodes have compressed by only 0.2 dB, and the outputs' tops reach 0.98 V at slow_cold (1.08 V), where the followers' current sources run out of headroom. The input pins then swing below vss (−24 mV at 1.2 Vpp and slow_cold), so the coil's ESD structures on a chip would clamp first. slow_hot and fast_cold were not run. slow_cold has the least headroom of the four corners (1.08 V and the highest thresholds), so we expect it to be the worst, but that is not measured.
+
+### Supply rejection and clock spurs
+
+A 10 mV peak tone at f0 on vdd with no input, against the gain from the input at f0, and the outputs with no input at all, read after six envelope time constants from ngspice's own time points at a largest step of 0.2 ns (supply_spurs bench). clk4, rst_n, en and the trim pins stay on a clean supply.
+
+| Corner | Gain at f0 | Output from vdd, differential | PSRR at f0 | Output from vdd, common mode | Spur at f0, diff. and cm | Spur at 2·f0, diff. and cm | Spur at 4·f0, diff. and cm |
+|---|---|---|---|---|---|---|---|
+| typ | −2.34 dB | 0.99 uV | 77.7 dB | 124 uV | 96.6 and 58.7 uV | 17.4 and 42.3 uV | 2.5 and 639 uV |
+| slow_cold | −2.28 dB | 0.84 uV | 79.3 dB | 155 uV | 83.3 and 87.7 uV | 28.4 and 70.8 uV | 4.6 and 1032 uV |
+| slow_hot | −2.29 dB | 0.79 uV | 79.7 dB | 163 uV | 81.8 and 78.6 uV | 25.3 and 63.4 uV | 3.5 and 888 uV |
+| fast_cold | −2.39 dB | 1.12 uV | 76.7 dB | 103 uV | 115.2 and 47.7 uV | 12.9 and 33.6 uV | 1.9 and 491 uV |
+
+Spurs are peak amplitudes at the outputs. The worst PSRR is 76.7 dB at fast_cold. The largest spur is the common-mode ripple at 4·f0, 1.03 mV peak at slow_cold, where each switch closing pulls charge out of a and b alike, and the differential part at 4·f0 stays under 5 uV. The differential spur at f0 with no input is 83 to 115 uV, 108 to 152 uV referred to the input, and builds up with the envelope, so it comes from the switching itself and not from a settling start.
+
 ## Production trim on transistors (make trim-transistors, 2026-12-22, typ, first cut)
 
 This run used the closed form's target and is kept for the record. The runs on the drawn core follow.
