@@ -101,7 +101,7 @@ Figures beyond the specification's rows, on the whole filter with every leaf ext
 | Clock spur at 2·f0, differential and common mode | no input | 17 and 42 uV | 28 and 71 uV (slow_cold) | supply_spurs |
 | Spur at f0, differential | no input | 97 uV | 115 uV (fast_cold) | supply_spurs |
 
-Spurs are peak amplitudes at the outputs. The next stage should reject the common mode at 4·f0, which is about 60 dB below the wanted tone at typ and is the largest of them.
+Spurs are peak amplitudes at the outputs. The common mode at 4·f0 is the largest of them, 36 dB below the 38 mV peak of the wanted tone at typ, so the next stage should reject common mode at 16 MHz.
 
 ### Bandwidth against f0
 
