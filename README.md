@@ -78,7 +78,7 @@ From the `signoff run` of every configuration inside `.ci/run` on a clean clone,
 
 The macro is 640 x 474 um (303,360 um²), of which the core's 160,000 um² of MIM is 53%, and that MIM is 92% of the kit's recommended total of 174,800 um² for a whole chip. The wiring between the leaves is small beside the estimate it replaced: 3.0 fF on a and 2.8 fF on b against 50 fF, so Cp is 98.6 fF against 144.9 fF with the estimate, and the trim target is −3.1157 dB, with codes 2, 11 and 23 at slow, typical and fast. The macro's figures agree with the leaf-by-leaf runs within 0.01 dB at every corner. The pictures of the macro and of every leaf are in doc/ (`make layout-png`). The datasheet is doc/datasheet.md.
 
-Runs outside CI are recorded in doc/records.md, among them the production trim on the macro's extraction at typical (`make trim-transistors`), the power-up run on it at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`), the image against the model's own circuit with ideal switches (`make image-ideal`) and on the transistors (`make image-transistors`), the substitutions in the model's gap (`make substitutions`) and the datasheet's curves (`make plots`).
+Runs outside CI are recorded in doc/records.md, among them the characteristics that the datasheet tabulates, compression, supply rejection, clock spurs, two-tone intermodulation and output load (`make characteristics`), the production trim on the macro's extraction at typical (`make trim-transistors`), the power-up run on it at slow_cold (`make powerup`), the block benches at the crossings of the ranges (`make crossings`), the image against the model's own circuit with ideal switches (`make image-ideal`) and on the transistors (`make image-transistors`), the substitutions in the model's gap (`make substitutions`) and the datasheet's curves (`make plots`).
 
 ## Getting started
 
