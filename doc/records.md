@@ -30,6 +30,17 @@ A 10 mV peak tone at f0 on vdd with no input, against the gain from the input at
 
 Spurs are peak amplitudes at the outputs. The worst PSRR is 76.7 dB at fast_cold. The largest spur is the common-mode ripple at 4·f0, 1.03 mV peak at slow_cold, where each switch closing pulls charge out of a and b alike, and the differential part at 4·f0 stays under 5 uV. The differential spur at f0 with no input is 83 to 115 uV, 108 to 152 uV referred to the input, and builds up with the envelope, so it comes from the switching itself and not from a settling start.
 
+### Output load
+
+Three tones of 33 mVpp at f0 − 40 kHz, f0 and f0 + 40 kHz with the same load on each output, the band from the two side ratios as trim_check reads it (load bench).
+
+| Corner | Code | Gain at f0, 0.5 pF | 1 pF | 2 pF | Bandwidth, 0.5 pF | 1 pF | 2 pF |
+|---|---|---|---|---|---|---|---|
+| typ | 11 | −2.281 dB | −2.303 dB | −2.399 dB | 80.29 kHz | 80.28 kHz | 80.27 kHz |
+| slow_cold | 2 | −2.225 dB | −2.241 dB | −2.313 dB | 79.75 kHz | 79.75 kHz | 79.74 kHz |
+
+The load only rolls off the followers. From 1 to 2 pF the gain falls by 0.10 dB at typ and 0.07 dB at slow_cold, and the band moves by 0.01 kHz, because the band is set at a and b. slow_hot and fast_cold were not run when this was written.
+
 ## Production trim on transistors (make trim-transistors, 2026-12-22, typ, first cut)
 
 This run used the closed form's target and is kept for the record. The runs on the drawn core follow.
