@@ -92,6 +92,8 @@ Figures beyond the specification's rows, on the whole filter with every leaf ext
 
 | Characteristic | Condition | Typical | Worst | Run |
 |---|---|---|---|---|
+| Third-order intermodulation at f0 ± 30 kHz | two tones at f0 ± 10 kHz, 100 mVpp each | −67.2 dBc | −65.2 dBc (slow_cold; typ and slow_cold run) | linearity |
+| Input third-order intercept, each tone | the same | 4.79 Vpp | 4.26 Vpp (slow_cold) | linearity |
 | Input at 1 dB compression | one tone at f0 | 2.85 Vpp | 1.95 Vpp (slow_cold; typ and slow_cold run) | compression |
 | Output at 1 dB compression | the same | 1.94 Vpp | 1.34 Vpp (slow_cold) | compression |
 | Supply rejection at f0, differential | 10 mV peak on vdd, against the gain from the input | 77.7 dB | 76.7 dB (fast_cold) | supply_spurs |

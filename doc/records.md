@@ -4,7 +4,7 @@ Longer runs are make targets. Their figures are recorded here, misses too, with 
 
 ## Characteristics (make characteristics benches, 2026-12-24, commit d6927b1)
 
-These runs measure what an integrator budgets a receive chain from, on the whole filter with every leaf from its own extraction, the wiring from the macro's extraction and the phase generator's RTL through d_cosim, at the production trim's code. They ran with `signoff sim signoff/punctra.toml BENCH --corner ... --samples 0` on commit d6927b1, the final design with the enable devices, beside the clean-clone CI run of commit fa277dc. make characteristics runs the same benches at all four corners one after the other, which takes about eight hours of CPU. In the time we had, supply_spurs ran at every corner and compression at typ and slow_cold. The rest is stated below each table.
+These runs measure what an integrator budgets a receive chain from, on the whole filter with every leaf from its own extraction, the wiring from the macro's extraction and the phase generator's RTL through d_cosim, at the production trim's code. They ran with `signoff sim signoff/punctra.toml BENCH --corner ... --samples 0` on commit d6927b1, the final design with the enable devices, beside the clean-clone CI run of commit fa277dc. make characteristics runs the same benches at all four corners one after the other, which takes about eight hours of CPU. In the time we had, supply_spurs ran at every corner, and compression, linearity and load at typ and slow_cold. The rest is stated below each table.
 
 ### Compression
 
@@ -29,6 +29,17 @@ A 10 mV peak tone at f0 on vdd with no input, against the gain from the input at
 | fast_cold | −2.39 dB | 1.12 uV | 76.7 dB | 103 uV | 115.2 and 47.7 uV | 12.9 and 33.6 uV | 1.9 and 491 uV |
 
 Spurs are peak amplitudes at the outputs. The worst PSRR is 76.7 dB at fast_cold. The largest spur is the common-mode ripple at 4·f0, 1.03 mV peak at slow_cold, where each switch closing pulls charge out of a and b alike, and the differential part at 4·f0 stays under 5 uV. The differential spur at f0 with no input is 83 to 115 uV, 108 to 152 uV referred to the input, and builds up with the envelope, so it comes from the switching itself and not from a settling start.
+
+### Two-tone intermodulation
+
+Two tones of equal size at f0 − 10 kHz and f0 + 10 kHz, each at the specified 100 mVpp and again at 50 mVpp, the third-order products at f0 − 30 kHz and f0 + 30 kHz against the neighbouring tone at the outputs, read over 100 us after 20 us at a largest step of 0.5 ns (linearity bench). The worse side is given.
+
+| Corner | Code | IM3, 100 mVpp each | IM3, 50 mVpp each | Product slope against the input | Input IP3, each tone |
+|---|---|---|---|---|---|
+| typ | 11 | −67.2 dBc | −78.9 dBc | 2.95 | 4.79 Vpp |
+| slow_cold | 2 | −65.2 dBc | −77.2 dBc | 3.0 to 3.16 | 4.26 Vpp (3.56 dBV) |
+
+The slow_cold row is the bench's own print. At typ the bench also runs the 100 mVpp pair at a 0.2 ns step, to show that the step does not set the products, and that run had not finished when the session ended, so the bench printed nothing. The typ row was read from the two finished runs' own data files with the bench's reading (::punctra::tone at the same frequencies and window, in a scratch Tcl script), and the check of the step at typ is still open. The products at a and b lie 20 dB below those at the outputs (−87.2 dBc at slow_cold), so the followers make most of them. slow_hot and fast_cold were not run.
 
 ### Output load
 
