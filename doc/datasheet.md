@@ -102,8 +102,8 @@ Figures beyond the specification's rows, on the whole filter with every leaf ext
 | Clock spur at 4·f0, differential | no input | 2.5 uV | 4.6 uV (slow_cold) | supply_spurs |
 | Clock spur at 2·f0, differential and common mode | no input | 17 and 42 uV | 28 and 71 uV (slow_cold) | supply_spurs |
 | Spur at f0, differential | no input | 97 uV | 115 uV (fast_cold) | supply_spurs |
-| Gain at f0 with 0.5, 1 and 2 pF on each output | | −2.28, −2.30 and −2.40 dB | −2.40 dB at 2 pF (typ; typ and slow_cold run) | load |
-| −3 dB bandwidth with 0.5, 1 and 2 pF on each output | | 80.29, 80.28 and 80.27 kHz | 79.74 kHz at 2 pF (slow_cold) | load |
+| Gain at f0 with 0.5, 1 and 2 pF on each output | | −2.28, −2.30 and −2.40 dB | −2.42 dB at 2 pF (fast_cold) | load |
+| −3 dB bandwidth with 0.5, 1 and 2 pF on each output | | 80.29, 80.28 and 80.27 kHz | 78.12 kHz at 2 pF (slow_hot) | load |
 
 Spurs are peak amplitudes at the outputs. The common mode at 4·f0 is the largest of them, 36 dB below the 38 mV peak of the wanted tone at typ, so the next stage should reject common mode at 16 MHz.
 

@@ -4,7 +4,7 @@ Longer runs are make targets. Their figures are recorded here, misses too, with 
 
 ## Characteristics (make characteristics benches, 2026-12-24, commit d6927b1)
 
-These runs measure what an integrator budgets a receive chain from, on the whole filter with every leaf from its own extraction, the wiring from the macro's extraction and the phase generator's RTL through d_cosim, at the production trim's code. They ran with `signoff sim signoff/punctra.toml BENCH --corner ... --samples 0` on commit d6927b1, the final design with the enable devices, beside the clean-clone CI run of commit fa277dc. make characteristics runs the same benches at all four corners one after the other, which takes about eight hours of CPU. In the time we had, supply_spurs ran at every corner, and compression, linearity and load at typ and slow_cold. The rest is stated below each table.
+These runs measure what an integrator budgets a receive chain from, on the whole filter with every leaf from its own extraction, the wiring from the macro's extraction and the phase generator's RTL through d_cosim, at the production trim's code. They ran with `signoff sim signoff/punctra.toml BENCH --corner ... --samples 0` on commit d6927b1, the final design with the enable devices, beside the clean-clone CI run of commit fa277dc. make characteristics runs the same benches at all four corners one after the other, which takes about eight hours of CPU. In the time we had, supply_spurs and load ran at every corner, and compression and linearity at typ and slow_cold. The rest is stated below each table.
 
 ### Compression
 
@@ -49,8 +49,10 @@ Three tones of 33 mVpp at f0 − 40 kHz, f0 and f0 + 40 kHz with the same load o
 |---|---|---|---|---|---|---|---|
 | typ | 11 | −2.281 dB | −2.303 dB | −2.399 dB | 80.29 kHz | 80.28 kHz | 80.27 kHz |
 | slow_cold | 2 | −2.225 dB | −2.241 dB | −2.313 dB | 79.75 kHz | 79.75 kHz | 79.74 kHz |
+| slow_hot | 2 | −2.222 dB | −2.253 dB | −2.388 dB | 78.14 kHz | 78.13 kHz | 78.12 kHz |
+| fast_cold | 23 | −2.335 dB | −2.351 dB | −2.418 dB | 80.92 kHz | 80.91 kHz | 80.90 kHz |
 
-The load only rolls off the followers. From 1 to 2 pF the gain falls by 0.10 dB at typ and 0.07 dB at slow_cold, and the band moves by 0.01 kHz, because the band is set at a and b. slow_hot and fast_cold were not run when this was written.
+The load only rolls off the followers. From 1 to 2 pF the gain falls by 0.07 to 0.13 dB, most at slow_hot where the followers are weakest, and the band moves by 0.01 to 0.02 kHz, because the band is set at a and b.
 
 ## Production trim on transistors (make trim-transistors, 2026-12-22, typ, first cut)
 
