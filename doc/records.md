@@ -28,7 +28,7 @@ A 10 mV peak tone at f0 on vdd with no input, against the gain from the input at
 | slow_hot | −2.29 dB | 0.79 uV | 79.7 dB | 163 uV | 81.8 and 78.6 uV | 25.3 and 63.4 uV | 3.5 and 888 uV |
 | fast_cold | −2.39 dB | 1.12 uV | 76.7 dB | 103 uV | 115.2 and 47.7 uV | 12.9 and 33.6 uV | 1.9 and 491 uV |
 
-Spurs are peak amplitudes at the outputs. The worst PSRR is 76.7 dB at fast_cold. The largest spur is the common-mode ripple at 4·f0, 1.03 mV peak at slow_cold, where each switch closing pulls charge out of a and b alike, and the differential part at 4·f0 stays under 5 uV. The differential spur at f0 with no input is 83 to 115 uV, 108 to 152 uV referred to the input, and builds up with the envelope, so it comes from the switching itself and not from a settling start.
+Spurs are peak amplitudes at the outputs. The worst PSRR is 76.7 dB at fast_cold. The largest spur is the common-mode ripple at 4·f0, 1.03 mV peak at slow_cold, where each switch closing pulls charge out of a and b alike, and the differential part at 4·f0 stays under 5 uV. The differential spur at f0 with no input is 83 to 115 uV, 108 to 152 uV referred to the input, and builds up with the envelope, so it comes from the switching itself and not from a settling start. A scratch run at typ on the design before the enable devices found the four capacitors settling at +52, −4, −53 and +5 uV about their mean with no input, capacitors 0 and 2 105 uV apart. Which part of the core makes that offset has not been traced. These runs have no mismatch, so the PSRR here is what the layout's own asymmetry allows, and the run with mismatch samples that make characteristics adds at typ was not done.
 
 ### Two-tone intermodulation
 
@@ -39,7 +39,7 @@ Two tones of equal size at f0 − 10 kHz and f0 + 10 kHz, each at the specified 
 | typ | 11 | −67.2 dBc | −78.9 dBc | 2.95 | 4.79 Vpp |
 | slow_cold | 2 | −65.2 dBc | −77.2 dBc | 3.0 to 3.16 | 4.26 Vpp (3.56 dBV) |
 
-The slow_cold row is the bench's own print. At typ the bench also runs the 100 mVpp pair at a 0.2 ns step, to show that the step does not set the products, and that run had not finished when the session ended, so the bench printed nothing. The typ row was read from the two finished runs' own data files with the bench's reading (::punctra::tone at the same frequencies and window, in a scratch Tcl script), and the check of the step at typ is still open. The products at a and b lie 20 dB below those at the outputs (−87.2 dBc at slow_cold), so the followers make most of them. slow_hot and fast_cold were not run.
+The slow_cold row is the bench's own print. At typ the bench also runs the 100 mVpp pair at a 0.2 ns step, to show that the step does not set the products, and that run had not finished when the session ended, so the bench printed nothing. The typ row was read from the two finished runs' own data files with the bench's reading (::punctra::tone at the same frequencies and window, in a scratch Tcl script), and the check of the step at typ on this design is still open. On the design before the enable devices (commit cb2ce19) the same 100 mVpp pair read −64.0 dBc at a 2 ns step, −67.3 dBc at 0.5 ns and −67.34 dBc at 0.2 ns (scratch ngspice runs of the bench's decks, 2026-12-24), so 0.5 ns no longer sets the products there. The products at a and b lie 20 dB below those at the outputs (−87.2 dBc at slow_cold), so the followers make most of them. slow_hot and fast_cold were not run.
 
 ### Output load
 
