@@ -44,8 +44,8 @@ From the `signoff run` of every configuration inside `.ci/run` on a clean clone,
 | Supply current | ≤ 0.35 mA | 0.079 mA | typ | every leaf extracted, phase generator synthesised on standard cells |
 | Standby current, clk4 at 20 MHz, and at 105 C | ≤ 1 uA (ours) | 0.30 and 0.75 uA | fast_cold, fast at 105 C | every leaf extracted, phase generator synthesised on standard cells |
 | Standby current, clk4 stopped, and at 105 C | ≤ 1 uA (ours) | 0.011 and 0.43 uA | slow_hot, fast at 105 C | every leaf extracted, phase generator synthesised on standard cells |
-| Wake-up, tone within 0.1 dB after en rises, from a discharged and from a held standby | ≤ 25 us (ours) | 18.75 and 1.25 us | slow_cold | every leaf extracted |
-| Response near f0 against the closed form | ≤ 0.5 dB | 0.18 dB | typ | every leaf extracted |
+| Wake-up, tone within 0.1 dB after en rises, from a discharged standby and from a held standby with en rising in step with the ring's rhythm before standby | ≤ 25 us (ours) | 18.75 and 1.25 us | slow_cold | every leaf extracted |
+| Response near f0 against the closed form with the Cp term | ≤ 0.5 dB | 0.18 dB | typ | every leaf extracted |
 | CMBUF phase margin with its real load | ≥ 60° | 74.8° | fast_cold | extracted CMBUF alone |
 | Bandwidth after trim, code held over −40 to 105 C and 1.08 to 1.32 V | 72 to 88 kHz (stretch 76 to 84) | 78.5 to 81.2 kHz | slow at 105 C, 1.08 V; typ at −40 C, 1.32 V | model |
 | Bandwidth at code 0, 27 C, 1.2 V | ≥ 80 kHz | 83.6 kHz | slow | model |

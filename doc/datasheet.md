@@ -41,7 +41,7 @@ The capacitors charge to the common mode through the legs when reset is released
 
 en low puts the macro in standby, whatever rst_n is. The kit's clock gate (sg13g2_slgcp_1) stops clk4 at the phase generator's input and the ring is cleared, so every switch opens and each capacitor keeps its charge. Inside CMBUF a switch opens the path from the ibias pin to the internal bias line, which is then pulled to vdd, so no PMOS current source conducts and the chip's sink draws nothing through the macro. A switch at the foot of the VDD/4 divider opens it, and both outputs are pulled to vss, where the followers stay off. vcm and the coil's centre tap float. With the 10 uA sink still on ibias the macro then draws 0.33 uA at typ with clk4 at 20 MHz, most of it in the clock gate's own clock inverters, and 6 nA with clk4 stopped. Leakage peaks on the fast corner at 105 C, where the figures are 0.88 and 0.47 uA.
 
-After en rises, the ring starts with phase 0 at the first clk4 edge that passes the gate, so a release close to a clock edge delays the start by at most one cycle. The output tone is back within 0.1 dB of its final amplitude 1.25 us after en rises from 10 us of standby, while the capacitors still hold their charge, and 18.75 us after a standby long enough to discharge the capacitors and vcm (whole filter at slow_cold, rows wakeup_held and wakeup).
+After en rises, the ring starts with phase 0 at the first clk4 edge that passes the gate, so a release close to a clock edge delays the start by at most one cycle. The output tone is back within 0.1 dB of its final amplitude 1.25 us after en rises from 10 us of standby only when en rises in step with the ring's rhythm before standby, because the ring restarts at phase 0. Otherwise the held charges meet the wrong phases, and the tone dips and settles again over several envelope time constants. After a standby long enough to discharge the capacitors and vcm, the tone is back within 0.1 dB after 18.75 us (whole filter at slow_cold, rows wakeup_held and wakeup).
 
 The trim code must be held static. Code 0 bypasses every unit segment (the lowest R and the widest band), and each code step adds about 638 Ω to each leg (Ru) on top of R0 = 26.35 kΩ at typical, about 2.5% of bandwidth per step at the lowest codes.
 
@@ -58,15 +58,15 @@ At f0 = 4 MHz with a 100 mVpp differential input and 1 pF on each output, over t
 | Standby current, clk4 at 20 MHz | en low, 10 uA sink on ibias | ≤ 1 uA (ours) | 0.29 uA | 0.33 uA | 0.41 uA (fast_cold), 0.88 uA (fast at 105 C) | macro |
 | Standby current, clk4 stopped | en low, 10 uA sink on ibias | ≤ 1 uA (ours) | 0.7 nA | 5.8 nA | 12 nA (slow_hot), 0.47 uA (fast at 105 C) | macro |
 | Wake-up, output tone within 0.1 dB of its final amplitude | slow_cold, after a standby that discharged the capacitors and vcm | ≤ 25 us (ours) | | | 18.75 us | transistors |
-| Wake-up, the same | slow_cold, after 10 us of standby | ≤ 25 us (ours) | | | 1.25 us | transistors |
+| Wake-up, the same | slow_cold, after 10 us of standby, en rising in step with the ring's rhythm before standby | ≤ 25 us (ours) | | | 1.25 us | transistors |
 | Gain at f0 | 5 mismatch samples, slow_cold | ≥ −3.5 dB | −2.28 dB | | −2.28 dB | transistors |
 | −3 dB bandwidth after trim | code held, −40 to 105 C, 1.08 to 1.32 V | 72 to 88 kHz | 78.5 kHz | 80.2 to 80.5 kHz (27 C) | 78.5 kHz (ss, 105 C, 1.08 V) | model |
 | Bandwidth at code 0 | 27 C, 1.2 V | ≥ 80 kHz | 83.6 kHz | 100.7 kHz | 83.6 kHz (ss) | model |
 | Bandwidth at code 31 | 27 C, 1.2 V | ≤ 80 kHz | 49.3 kHz | 59.0 kHz | 71.9 kHz (ff) | model |
 | Largest bandwidth step between codes | 27 C, 1.2 V | ≤ 5% | 2.37% | 2.43% | 2.71% (ff) | model |
-| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 68.1 dB | | 68.1 dB | model |
+| Image rejection, output at f0 + 20 kHz over f0 − 20 kHz, input at f0 + 20 kHz | after trim, 10 mismatch samples, slow_cold | ≥ 40 dB | 68.1 dB | | 68.1 dB | model; transistor samples scatter about it by up to 9.4 dB (records, Image on transistors against the model) |
 | Bandwidth on transistors at the trimmed code | typ | 72 to 88 kHz | | 80.3 kHz | | transistors |
-| Deviation from G0/(1 + j2π(f − f0)RC) within ±80 kHz | typ | ≤ 0.5 dB | | 0.18 dB | | transistors |
+| Deviation from G0/(1 + s + j(s + 2π(f − f0)RC)), s = 2·R·Cp·f0, within ±80 kHz | typ | ≤ 0.5 dB | | 0.18 dB | | transistors |
 | vcm against VDD/4 | 1 pF load | ±15 mV | 0.72 mV | 2.65 mV | 6.22 mV (slow_cold) | transistors |
 | Phase margin of the vcm buffer | 1 pF, and the coil with the trimmed legs | ≥ 60° | 74.8° | 76.3° | 74.8° (fast_cold) | transistors |
 | Switch-node capacitance Cp | every switch open | ≤ 150 fF | 97.8 fF | 97.8 fF | 98.6 fF (slow_cold) | transistors |
